@@ -1,0 +1,35 @@
+# jamrect build and checks
+
+PYTHON := build/venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv gmid sim test check
+
+all: venv rtl
+
+# python environment
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# gm/ID tables at every corner
+gmid: venv
+	$(PYTHON) scripts/gmid.py
+
+# own tests
+test: venv rtl
+	$(PYTHON) -m pytest -q tests
+
+# tests, then every sign-off configuration, then the open items
+check: test
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "check: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "check: open items in signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status

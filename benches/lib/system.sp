@@ -1,0 +1,13 @@
+* system model around the macro
+* The system runs from VOUT, so its reference, bias, reset and clock are up only while
+* VOUT is above 1.0 V. Each is fed through a real source impedance.
+bsys_on sys_on 0 v={1/(1+exp(-(v(vout)-1.0)/5m))}
+bvref vref_raw 0 v={0.6*v(sys_on)}
+rvref vref_raw vref 10k
+bibias 0 ibias i={100n*v(sys_on)}
+brst rst_raw 0 v={1.2*v(sys_on)}
+rrst rst_raw rst_n 1k
+crst rst_n 0 5f
+vclk clk_raw 0 pulse(0 1.2 0.1u 5n 5n 0.495u 1u)
+rclk clk_raw clk 1k
+cclk clk 0 5f

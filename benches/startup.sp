@@ -1,0 +1,39 @@
+jamrect cold start
+.include cells/rect_core.sp
+.include cells/ldo.sp
+.include cells/jamrect.sp
+.include benches/lib/system.sp
+.include benches/lib/controller.sp
+
+* RF transient: LTE at 11 steps a cycle, so the XSPICE trtol cut is undone
+.options reltol=1e-3 xtrtol=7
+
+.param pav_w={1e-3*pwr(10, pav/10)}
+.param vpk={sqrt(8*50*pav_w)}
+
+* antenna and matching network
+vant src 0 dc 0 sin(0 {vpk} 868meg)
+rant src ant 50
+xmn ant rfin 0 mn
+
+xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
++ parallel hold_a hold_b strobe guard_on ldo_off decision abort ready jamrect
+
+* discharged buffer and the load
+cbuf vout 0 20p
+iload vout 0 10u
+
+* system pins: enabled with the system, frames free
+ren rst_raw en 1k
+cen en 0 5f
+rforce force 0 1k
+rforce_par force_par 0 1k
+
+.save v(vout) v(vrect) v(vlogic)
+
+.control
+tran 2n 10u 0 100p
+linearize v(vout) v(vrect) v(vlogic)
+wrdata startup.txt v(vout) v(vrect) v(vlogic)
+.endc
+.end

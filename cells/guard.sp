@@ -1,0 +1,78 @@
+* jamrect reservoir guard
+.subckt guard vrect half_a half_b vss enable_h abort_h ready_h
+
+* enable inverter
+XEP enable_n enable_h vrect vrect sg13_hv_pmos w=0.3u l=0.45u
+XEN enable_n enable_h vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* bias, square law in VRECT, about 20 nA at 1.45 V
+XBP bias enable_n vrect vrect sg13_hv_pmos w=0.3u l=200u       ; long channel sets the current without a resistor
+XBN bias bias vss vss sg13_hv_nmos w=1u l=4u
+XBD bias enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u          ; holds the mirrors off while disabled
+
+* reference branch, common-gate level near VRECT
+XR1 gate gate vrect vrect sg13_hv_pmos w=2u l=1u ng=2          ; 6.7x the abort device, with the 2.2x sink gives 0.1 V
+XRN gate bias vss vss sg13_hv_nmos w=1u l=4u
+
+* abort: either half more than 0.1 V above VRECT
+XAA trip gate half_a half_a sg13_hv_pmos w=0.3u l=1u           ; own well on the half, so it never forward-biases
+XAB trip gate half_b half_b sg13_hv_pmos w=0.3u l=1u
+XAN trip bias vss vss sg13_hv_nmos w=2.2u l=4u                 ; 2.2x the reference current, trims the abort offset
+XAD trip enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* ready: each half less than 0.1 V below VRECT
+XFA fine_a gate half_a half_a sg13_hv_pmos w=8u l=1u ng=4       ; 4x the reference device against a 1/5 sink
+XFAN fine_a bias vss vss sg13_hv_nmos w=1u l=20u               ; 1/5 of the reference current
+XFAD fine_a enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XFB fine_b gate half_b half_b sg13_hv_pmos w=8u l=1u ng=4
+XFBN fine_b bias vss vss sg13_hv_nmos w=1u l=20u
+XFBD fine_b enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* abort output, gated by enable
+XG1P abort_n trip vrect vrect sg13_hv_pmos w=0.3u l=0.45u
+XG2P abort_n enable_h vrect vrect sg13_hv_pmos w=0.3u l=0.45u
+XG1N abort_n trip stack_a vss sg13_hv_nmos w=0.3u l=0.45u
+XG2N stack_a enable_h vss vss sg13_hv_nmos w=0.3u l=0.45u
+XOAP abort_h abort_n vrect vrect sg13_hv_pmos w=0.6u l=0.45u
+XOAN abort_h abort_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* ready output, gated by enable
+XH1P ready_n fine_a vrect vrect sg13_hv_pmos w=0.3u l=0.45u
+XH2P ready_n fine_b vrect vrect sg13_hv_pmos w=0.3u l=0.45u
+XH3P ready_n enable_h vrect vrect sg13_hv_pmos w=0.3u l=0.45u
+XH1N ready_n fine_a stack_r1 vss sg13_hv_nmos w=0.3u l=0.45u
+XH2N stack_r1 fine_b stack_r2 vss sg13_hv_nmos w=0.3u l=0.45u
+XH3N stack_r2 enable_h vss vss sg13_hv_nmos w=0.3u l=0.45u
+XORP ready_h ready_n vrect vrect sg13_hv_pmos w=0.6u l=0.45u
+XORN ready_h ready_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* PMOS wells to substrate
+XWV vrect vss guard_nwell w=12u l=70u
+XWA half_a vss guard_nwell w=14u l=4u
+XWB half_b vss guard_nwell w=14u l=4u
+
+* estimated wiring
+Cwire_trip trip vss 2f
+Cwire_fine_a fine_a vss 2f
+Cwire_fine_b fine_b vss 2f
+Cwire_gate gate vss 2f
+.ends guard
+
+* Kit ddnwpsub at xd=0, as in the section. The sign-off netlist reader knows no ddnwpsub.
+.subckt guard_nwell nwell bn w=3u l=3u
+Dbottom bn nwell guard_nwell_sub area={w*l*1e12}
+Dedge bn nwell guard_nwell_edge area={2*(w+l)*1e6} pj={2*(w+l)*1e6}
+Dcorner bn nwell guard_nwell_corner area=14.4
+Dcap bn nwell guard_nwell_area area={w*l*1e12}
+Dside bn nwell guard_nwell_side area={2*(w+l)*1e6}
+.model guard_nwell_sub d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 ik=1.023e-9 xti=2.112
++ bv=94.7 nbv=6 tcv=-422.386e-6 isr=86e-18 rs=5e5
+.model guard_nwell_edge d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 jsw=17.26e-18 ik=1.023e-9
++ xti=2.112 bv=13.54 tcv=-747.415e-6 isr=10e-18 nbv=0.5 rs=10e3
+.model guard_nwell_corner d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=389.8354e-18 m=0.3029153 vj=0.51
++ bv=145 nbv=200
+.model guard_nwell_area d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=70.13e-18 m=0.3874 vj=0.3357
++ bv=154.5533 nbv=200
+.model guard_nwell_side d tnom=27 level=1 tlevc=0 tlev=2 is=1e-40 cj=471.3008e-18 m=0.2842892 vj=0.6372219
++ bv=154.5533 nbv=200
+.ends guard_nwell

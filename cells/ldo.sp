@@ -1,0 +1,63 @@
+* jamrect LDO regulator
+.subckt ldo vrect vout vss vref ibias off_h trim0 trim1
+
+* error amplifier, feedback on the non-inverting input
+xota vrect vss fb vref gate ibias ota
+
+* pass device and its well
+xmpass vout gate vrect pwell sg13_hv_pmos w=400u l=0.5u ng=40 ; 250 uA at 0.25 V drop with the gate near 0.75 V, tt
+xmwa pwell vout vrect pwell sg13_hv_pmos w=2u l=0.5u ; well to VRECT while VRECT is higher
+xmwb pwell vrect vout pwell sg13_hv_pmos w=2u l=0.5u ; well to VOUT while VOUT is higher
+
+* The kit's isolbox with its p-well terminal on the n-well leaves exactly
+* ddnwpsub(NWell, bn), which stands for the pass well's diode to the
+* substrate here, because the sign-off device list has no ddnwpsub.
+xwell_pass pwell pwell vss isolbox w=50u l=30u ; n-well around the 40 pass fingers and the selector
+
+* Miller capacitor and nulling resistor
+xrz gate mz vss rhigh w=0.5u l=20u ; 60 kohm, zero kept in the left half plane down to 1 uA of pass current
+xcm mz vout cap_cmim w=163u l=163u ; 40 pF, bottom plate on VOUT
+
+* feedback divider, 1 uA at 1.2 V
+xrtop vout tc vss rhigh w=0.5u l=194u ; 574 kohm
+xrcd tc td vss rhigh w=0.5u l=4.4u ; 13.3 kohm, tap for -50 mV
+xrda td ta vss rhigh w=0.5u l=4.21u ; 12.8 kohm, tap for -25 mV
+xrab ta tb vss rhigh w=0.5u l=4.03u ; 12.2 kohm, tap for +25 mV
+xrbot tb db vss rhigh w=0.5u l=198u ; 586 kohm
+xmds db run vss vss sg13_hv_nmos w=4u l=0.5u ; opens the divider while off, about 2 kohm on
+
+* trim select, VOUT domain
+xmi0p tn0 trim0 vout vout sg13_lv_pmos w=0.5u l=0.13u
+xmi0n tn0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmi1p tn1 trim1 vout vout sg13_lv_pmos w=0.5u l=0.13u
+xmi1n tn1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmxan ta tn0 sx vss sg13_lv_nmos w=0.5u l=0.13u ; code 00
+xmxap ta trim0 sx vout sg13_lv_pmos w=0.5u l=0.13u
+xmxbn tb trim0 sx vss sg13_lv_nmos w=0.5u l=0.13u ; code 01
+xmxbp tb tn0 sx vout sg13_lv_pmos w=0.5u l=0.13u
+xmycn tc tn0 sy vss sg13_lv_nmos w=0.5u l=0.13u ; code 10
+xmycp tc trim0 sy vout sg13_lv_pmos w=0.5u l=0.13u
+xmydn td trim0 sy vss sg13_lv_nmos w=0.5u l=0.13u ; code 11
+xmydp td tn0 sy vout sg13_lv_pmos w=0.5u l=0.13u
+xmfxn sx tn1 fb vss sg13_lv_nmos w=0.5u l=0.13u
+xmfxp sx trim1 fb vout sg13_lv_pmos w=0.5u l=0.13u
+xmfyn sy trim1 fb vss sg13_lv_nmos w=0.5u l=0.13u
+xmfyp sy tn1 fb vout sg13_lv_pmos w=0.5u l=0.13u
+
+* enable, VRECT domain
+xmrp run off_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmrn run off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmoff gate run vrect vrect sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at VRECT while off
+
+* start-up pull-down until IBIAS is present
+xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulation, on only while VOUT is well below VRECT
+xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the thin-oxide detector
+xmdet sd ibias vss vss sg13_lv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
+xmsx su off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; sinks the Miller current while VOUT rises
+
+Cwire_gate gate vss 5f
+Cwire_fb fb vss 3f
+Cwire_su su vss 2f
+Cwire_pwell pwell vss 5f
+.ends ldo

@@ -1,0 +1,69 @@
+* jamrect split reservoir
+.subckt reservoir vrect half_a half_b vss hold_a_h hold_b_h
+
+* halves, 30 pF each
+XCA half_a vss cap_cmim w=141.4u l=141.4u
+XCB half_b vss cap_cmim w=141.4u l=141.4u
+
+* highest of the halves, then of VRECT
+XMH1 half_max half_b half_a half_max sg13_hv_pmos w=1u l=0.45u
+XMH2 half_max half_a half_b half_max sg13_hv_pmos w=1u l=0.45u
+XMV1 vmax half_max vrect vmax sg13_hv_pmos w=1u l=0.45u
+XMV2 vmax vrect half_max vmax sg13_hv_pmos w=1u l=0.45u
+
+* join detector, a join draws current only while VRECT is above about 1.45 V
+XDP vrect detect detect vmax sg13_hv_pmos w=0.3u l=5u          ; length sets the join level, 1.45 V at tt
+XDM detect detect vss vss sg13_hv_nmos w=0.3u l=4u
+
+* hold inverters on vmax
+XIAP hold_a_n hold_a_h vmax vmax sg13_hv_pmos w=0.3u l=0.45u
+XIAN hold_a_n hold_a_h vss vss sg13_hv_nmos w=0.3u l=0.45u
+XIBP hold_b_n hold_b_h vmax vmax sg13_hv_pmos w=0.3u l=0.45u
+XIBN hold_b_n hold_b_h vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* gate of SA: fast release to vmax, slow pull-down against a weak pull-up
+XGAR gate_a hold_a_n vmax vmax sg13_hv_pmos w=0.6u l=0.45u
+XGAW gate_a vss vrect vmax sg13_hv_pmos w=0.3u l=50u             ; lets the gate rise again while VRECT sags
+XGAD gate_a detect pull_a vss sg13_hv_nmos w=0.6u l=4u          ; 2x the detector current, a ramp of about 1 us
+XGAE pull_a hold_a_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XCGA gate_a vrect cap_cmim w=11.5u l=11.5u                       ; 0.2 pF to VRECT, keeps SA off while VRECT rises from 0
+
+* gate of SB
+XGBR gate_b hold_b_n vmax vmax sg13_hv_pmos w=0.6u l=0.45u
+XGBW gate_b vss vrect vmax sg13_hv_pmos w=0.3u l=50u
+XGBD gate_b detect pull_b vss sg13_hv_nmos w=0.6u l=4u
+XGBE pull_b hold_b_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XCGB gate_b vrect cap_cmim w=11.5u l=11.5u
+
+* switches, wells on vmax
+XSA half_a gate_a vrect vmax sg13_hv_pmos w=20u l=0.45u ng=4      ; 1 kOhm when on, 30 ns with a half
+XSB half_b gate_b vrect vmax sg13_hv_pmos w=20u l=0.45u ng=4
+
+* PMOS wells to substrate
+XWM vmax vss reservoir_nwell w=30u l=20u
+XWH half_max vss reservoir_nwell w=4u l=6u
+
+* estimated wiring
+Cwire_vmax vmax vss 20f
+Cwire_half_max half_max vss 5f
+Cwire_detect detect vss 2f
+.ends reservoir
+
+* Kit ddnwpsub at xd=0, as in the section. The sign-off netlist reader knows no ddnwpsub.
+.subckt reservoir_nwell nwell bn w=3u l=3u
+Dbottom bn nwell reservoir_nwell_sub area={w*l*1e12}
+Dedge bn nwell reservoir_nwell_edge area={2*(w+l)*1e6} pj={2*(w+l)*1e6}
+Dcorner bn nwell reservoir_nwell_corner area=14.4
+Dcap bn nwell reservoir_nwell_area area={w*l*1e12}
+Dside bn nwell reservoir_nwell_side area={2*(w+l)*1e6}
+.model reservoir_nwell_sub d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 ik=1.023e-9 xti=2.112
++ bv=94.7 nbv=6 tcv=-422.386e-6 isr=86e-18 rs=5e5
+.model reservoir_nwell_edge d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 jsw=17.26e-18 ik=1.023e-9
++ xti=2.112 bv=13.54 tcv=-747.415e-6 isr=10e-18 nbv=0.5 rs=10e3
+.model reservoir_nwell_corner d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=389.8354e-18 m=0.3029153 vj=0.51
++ bv=145 nbv=200
+.model reservoir_nwell_area d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=70.13e-18 m=0.3874 vj=0.3357
++ bv=154.5533 nbv=200
+.model reservoir_nwell_side d tnom=27 level=1 tlevc=0 tlev=2 is=1e-40 cj=471.3008e-18 m=0.2842892 vj=0.6372219
++ bv=154.5533 nbv=200
+.ends reservoir_nwell

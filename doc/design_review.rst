@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work. Each failing case below was worked by hand through the plan, and the plan was changed to fix it. No limit of the specification was eased. The last column names the row, bench or run that covers the case, or says that it is not built yet.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A diode-connected PMOS with its well on the anode conducts from the p+ drain into the well in reverse (about 100 uA at 0.85 V for 40 um), so 2 stages top out near 0.9 V and the -6 dBm efficiency falls to about 17.5 %.
+     - blocking
+     - Gate and well go to the cathode, which is the source by potential in reverse. The source junction then sees only the forward drop.
+     - section.irev_na (project row); eff_m6
+   * - A losing trial drains the live half by 13 uA x 2 us / 30 pF = 0.87 V, and at the first frame VOUT falls to about 0.4 V. At 0 dBm and heavy load the droop is volts.
+     - blocking
+     - A guard comparator, on only during trials, aborts a trial when the live side falls 0.1 V below the held half. The held half is rejoined and the other configuration is kept.
+     - whole.droop_mv (project row); whole.vout in vout_reg, main_typ and vout_sens
+   * - A cold start at -10 dBm charges 80 pF on VRECT from a 4-stage source of about 24 uA and takes 10 us at typical and 19 us at ss -40 C.
+     - blocking
+     - The halves stay apart until the reset is released and then join through a limited current. The first frame waits until both halves are ready.
+     - startup
+   * - A 1 uA five-transistor OTA on the pass gate leaves 3 to 12 degrees of phase margin into 20 pF. Plain Miller compensation needs 0.5 to 1 nF.
+     - blocking
+     - The input pair is degenerated to about 1 uS with a gain of 100, and a 40 pF Miller capacitor with a nulling resistor is used. The divider sets a least pass current of 1 uA.
+     - ldo_pm
+   * - The clamp's 0.1 uA gain stage puts the gate pole at 370 kHz against a 30 MHz crossover at 2 mA, about 1 degree of margin.
+     - blocking
+     - The gain stage is biased from a replica of the shunt current, with a floor of 50 nA or less.
+     - clamp_pm at 5, 35 and 65 pF
+   * - At 0 dBm and 250 uA, 2 stages give only 189 uA at 1.45 V. A 4-stage trial collapses VOUT, and the logic and level shifters lose state, which an ideal logic supply in simulation hides.
+     - blocking
+     - The pick point moves to 120 uA. The controller and shifters run on a VLOGIC rail with a 20 pF hold capacitor and a reset below 1.0 V. FORCE pins let a bench settle a chosen configuration.
+     - pick_high; whole.vlogic_min (project row)
+   * - The system powers VREF and IBIAS from VOUT, so at a cold start the OTA holds the pass device off and nothing starts.
+     - major
+     - A start-up pull-down holds the pass gate low while VOUT is under 1.0 V. A coarse clamp needs no bias. The bench's system model switches VREF, IBIAS and the reset on only once VOUT passes 1.0 V.
+     - startup
+   * - At a cold start at 0 dBm VRECT rises at 3.7 V/us and VOUT peaks near 1.5 V (near 2 V at +3 dBm). EN rising after 1 us low gives 1.375 V.
+     - major
+     - A VOUT detector at 1.25 V arms a pull-up of the pass gate.
+     - overshoot bench (project row, not built yet)
+   * - In 2 stages at a 2.4 V clamp the thin-oxide diodes see 1.2 V plus a drop of 0.3 to 0.9 V, above their 1.5 V rating.
+     - major
+     - The clamp threshold is 2.0 V in parallel and 2.4 V in series, which also settles light-load ties toward 4 stages. The reservoir switches' gates and wells go to the highest of VRECT and both halves.
+     - clamp.vdiode_max (project row)
+   * - A losing trial at the most-power load starves the LDO, so the running circuit would not deliver the efficiency of the held configuration.
+     - major
+     - The guard bounds the droop to about 0.1 V. Efficiency is defined for each held configuration, as the model gives it, and the datasheet states the efficiency with frames running.
+     - whole-circuit run at the eff_m6 load (make target, not built yet)
+   * - VRECT settles with a time constant of about 12 us, so a 6 us run started from a guessed state reports the guess. An efficiency bisection costs hundreds of CPU-minutes.
+     - major
+     - The whole bench settles with the halves apart and restarts from the settled VRECT. Efficiency comes from one slow load ramp per configuration with the halves apart.
+     - whole (settling check in the deck); eff
+   * - The CPU budget of 210 CPU-min left out settling, the rect_core configuration and the fault reruns.
+     - major
+     - Restated at about 390 CPU-min, about 50 min on 8 cores, with the step size and the saved nodes as the first levers.
+     - CPU time of each bench in the README
+   * - Matching both configurations at points 10 dB apart contradicts equation (1) of the seed paper, which separates them by 4 to 6 dB.
+     - major
+     - The network is matched near 1.6 kohm, and the budget, pick points and span are restated from the Dickson source model.
+     - eff_span, eff_gain, pick_high
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At 0 dBm the load steps from 2 to 120 uA just after a frame that kept 4 stages. VRECT and then VOUT collapse long before the next frame, and the rest state keeps 4 stages.
+     - major
+     - A detector, armed after start-up, that changes 4 stages to 2 as soon as VRECT sags, without waiting for a frame.
+     - not built yet (listed in signoff/pending)
+   * - Within a 2 us trial the slow LDO loop lets VOUT follow VRECT, so a 0.1 V droop of VRECT takes VOUT under 1.14 V.
+     - major
+     - The Miller current returns through a common-gate stage so that the pass gate can track VRECT. whole.vout is the least and the greatest value over the frame.
+     - whole.vout (least and greatest over the frame); ldo_tran
+   * - Joining the empty halves after reset pulls VRECT down at ss -40 C, where the source has only 0.7 uA to spare, and the macro resets again and again.
+     - major
+     - The first join draws current only while VRECT is above about 1.35 V, apart from the fast rejoin after an abort.
+     - not built yet (listed in signoff/pending)
+   * - The start-up budget leaves out VLOGIC's 20 pF and the 40 pF Miller capacitor, which VOUT also charges, so 5 us is out of reach.
+     - major
+     - The Miller and VLOGIC capacitors stay off VOUT until it is in regulation. Starting in 2 stages and changing to 4 near 0.8 V cuts the time further.
+     - startup
+   * - At +3 dBm VRECT reaches 3.0 V at every power-up, because only the coarse clamp works before VREF and IBIAS exist.
+     - major
+     - A clamp that holds VRECT under 2.5 V without bias, and a clamp bench that starts from 0 V with VREF and IBIAS absent until VOUT passes 1.0 V.
+     - not built yet (listed in signoff/pending)
+   * - Both pick runs start in the configuration that they expect, so a controller that never switches passes pick_low and pick_high.
+     - major
+     - The pick runs start in the opposite configuration (2 stages at -12 dBm, 4 at 0 dBm), with the halves at a workable VRECT.
+     - pick_low, pick_high (the whole bench starts each pick run in the other configuration)

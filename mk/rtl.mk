@@ -1,0 +1,24 @@
+# controller: d_cosim library and logic checks
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/jamrect_ctrl_cosim.so
+CTRL_SOURCES := rtl/jamrect_ctrl_cosim.v rtl/jamrect_ctrl.sv
+
+.PHONY: rtl logic-bench reset-test
+
+rtl: $(COSIM_LIB)
+
+# vlnggen leaves its object folder in the working directory and refuses to
+# run beside a stale inputs.h, so it runs in a fresh folder.
+$(COSIM_LIB): $(CTRL_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module jamrect_ctrl_cosim \
+		$(addprefix $(CURDIR)/,$(CTRL_SOURCES))
+	test -f $@
+
+logic-bench:
+	scripts/logic_bench.sh
+
+reset-test:
+	scripts/reset_test.sh
