@@ -5,6 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv gmid sim test check
 
+include mk/rtl.mk
+
 all: venv rtl
 
 # python environment
@@ -18,6 +20,11 @@ build/venv/.done: requirements.txt
 # gm/ID tables at every corner
 gmid: venv
 	$(PYTHON) scripts/gmid.py
+
+# main job: the whole circuit at -6 dBm, typical, then its efficiency
+sim: rtl
+	signoff sim signoff/jamrect.toml whole --corner tt --at pav=-6 --at iload=10u
+	signoff sim signoff/jamrect.toml eff --corner tt --at pav=-6
 
 # own tests
 test: venv rtl

@@ -4,7 +4,7 @@ jamrect clamp at full input power
 .include cells/jamrect.sp
 .include benches/lib/system.sp
 
-.param pav_w={1e-3*pwr(10, pav/10)}
+.param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
 .param par=0
 

@@ -3,7 +3,7 @@ jamrect efficiency, one slow load ramp per held configuration
 .include cells/ldo.sp
 .include cells/jamrect.sp
 
-.param pav_w={1e-3*pwr(10, pav/10)}
+.param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
 .param par=0
 * settle 4 us, then ramp for 12 us

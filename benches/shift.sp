@@ -27,7 +27,7 @@ foreach level 1.3 2.5
   let half_rect = $level/2
   meas tran logic_rail find v(vlogic) at=12u
   let half_logic = logic_rail/2
-  meas tran rest_v find v(up_out) at=4.9u
+  meas tran rest_out find v(up_out) at=4.9u
   meas tran rest_held find v(up_out) at=9.9u
   meas tran t_up_rise trig v(up_in) val=$&half_logic rise=1 targ v(up_out) val=$&half_rect rise=1
   meas tran t_up_fall trig v(up_in) val=$&half_logic fall=1 targ v(up_out) val=$&half_rect fall=1
@@ -39,7 +39,7 @@ foreach level 1.3 2.5
   let t_down_ns = max(t_down_rise, t_down_fall)*1e9
   let i_static_na = max(abs(i_high), abs(i_low))*1e9
   echo "vrect $level V"
-  echo "rest_v = $&rest_v"
+  echo "rest_v = $&rest_out"
   echo "rest_held_v = $&rest_held"
   echo "t_up_ns = $&t_up_ns"
   echo "t_down_ns = $&t_down_ns"

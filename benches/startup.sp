@@ -8,7 +8,7 @@ jamrect cold start
 * RF transient: LTE at 11 steps a cycle, so the XSPICE trtol cut is undone
 .options reltol=1e-3 xtrtol=7
 
-.param pav_w={1e-3*pwr(10, pav/10)}
+.param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
 
 * antenna and matching network
@@ -20,8 +20,9 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 + parallel hold_a hold_b strobe guard_on ldo_off decision abort ready jamrect
 
 * discharged buffer and the load
+* The load draws its full 10 uA above about 0.2 V and none at 0 V, as a circuit does.
 cbuf vout 0 20p
-iload vout 0 10u
+bload vout 0 i={10u*tanh(v(vout)/0.1)}
 
 * system pins: enabled with the system, frames free
 ren rst_raw en 1k

@@ -8,7 +8,7 @@ jamrect whole circuit with its controller
 * RF transient: LTE at 11 steps a cycle, so the XSPICE trtol cut is undone
 .options reltol=1e-3 xtrtol=7
 
-.param pav_w={1e-3*pwr(10, pav/10)}
+.param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
 
 * start opposite to the expected pick at the pick points, so that a pick is a change
@@ -28,8 +28,9 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 + parallel hold_a hold_b strobe guard_on ldo_off decision abort ready jamrect
 
 * buffer and load
+* The load draws its full current above about 0.2 V and none at 0 V, as a circuit does.
 cbuf vout 0 20p
-iload vout 0 {iload}
+bload vout 0 i={iload*tanh(v(vout)/0.1)}
 
 * system pins: frames forced off until release
 ren rst_raw en 1k
@@ -54,7 +55,8 @@ vpreset_on preset_on 0 pwl(0 1 {t_release} 1 {t_release+1n} 0)
 vmark_release mark_release 0 {t_release}
 vmark_stop mark_stop 0 {t_stop}
 
-.ic v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess}
+.ic v(por)=0 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess}
+.nodeset v(vout)=1.2 v(vlogic)=1.2 v(xdut.xldo.gate)={vrect_guess-0.9} v(xdut.xldo.pwell)={vrect_guess}
 .save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(stages) v(mark_release) v(mark_stop)
 
 .control

@@ -46,10 +46,10 @@ XH3N stack_r2 enable_h vss vss sg13_hv_nmos w=0.3u l=0.45u
 XORP ready_h ready_n vrect vrect sg13_hv_pmos w=0.6u l=0.45u
 XORN ready_h ready_n vss vss sg13_hv_nmos w=0.3u l=0.45u
 
-* PMOS wells to substrate
-XWV vrect vss guard_nwell w=12u l=70u
-XWA half_a vss guard_nwell w=14u l=4u
-XWB half_b vss guard_nwell w=14u l=4u
+* PMOS wells to substrate, each the kit's ddnwpsub as an isolbox with its p-well on its n-well
+XWV vrect vrect vss isolbox w=12u l=70u
+XWA half_a half_a vss isolbox w=14u l=4u
+XWB half_b half_b vss isolbox w=14u l=4u
 
 * estimated wiring
 Cwire_trip trip vss 2f
@@ -57,22 +57,3 @@ Cwire_fine_a fine_a vss 2f
 Cwire_fine_b fine_b vss 2f
 Cwire_gate gate vss 2f
 .ends guard
-
-* Kit ddnwpsub at xd=0, as in the section. The sign-off netlist reader knows no ddnwpsub.
-.subckt guard_nwell nwell bn w=3u l=3u
-Dbottom bn nwell guard_nwell_sub area={w*l*1e12}
-Dedge bn nwell guard_nwell_edge area={2*(w+l)*1e6} pj={2*(w+l)*1e6}
-Dcorner bn nwell guard_nwell_corner area=14.4
-Dcap bn nwell guard_nwell_area area={w*l*1e12}
-Dside bn nwell guard_nwell_side area={2*(w+l)*1e6}
-.model guard_nwell_sub d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 ik=1.023e-9 xti=2.112
-+ bv=94.7 nbv=6 tcv=-422.386e-6 isr=86e-18 rs=5e5
-.model guard_nwell_edge d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 jsw=17.26e-18 ik=1.023e-9
-+ xti=2.112 bv=13.54 tcv=-747.415e-6 isr=10e-18 nbv=0.5 rs=10e3
-.model guard_nwell_corner d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=389.8354e-18 m=0.3029153 vj=0.51
-+ bv=145 nbv=200
-.model guard_nwell_area d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=70.13e-18 m=0.3874 vj=0.3357
-+ bv=154.5533 nbv=200
-.model guard_nwell_side d tnom=27 level=1 tlevc=0 tlev=2 is=1e-40 cj=471.3008e-18 m=0.2842892 vj=0.6372219
-+ bv=154.5533 nbv=200
-.ends guard_nwell

@@ -2,7 +2,7 @@
 .subckt ldo vrect vout vss vref ibias off_h trim0 trim1
 
 * error amplifier, feedback on the non-inverting input
-xota vrect vss fb vref gate ibias ota
+xota vrect vss fb vref xc ibias ota
 
 * pass device and its well
 xmpass vout gate vrect pwell sg13_hv_pmos w=400u l=0.5u ng=40 ; 250 uA at 0.25 V drop with the gate near 0.75 V, tt
@@ -14,9 +14,33 @@ xmwb pwell vrect vout pwell sg13_hv_pmos w=2u l=0.5u ; well to VOUT while VOUT i
 * substrate here, because the sign-off device list has no ddnwpsub.
 xwell_pass pwell pwell vss isolbox w=50u l=30u ; n-well around the 40 pass fingers and the selector
 
-* Miller capacitor and nulling resistor
-xrz gate mz vss rhigh w=0.5u l=20u ; 60 kohm, zero kept in the left half plane down to 1 uA of pass current
-xcm mz vout cap_cmim w=163u l=163u ; 40 pF, bottom plate on VOUT
+* gate stage bias
+xmrb pb ibias vss vss sg13_lv_nmos w=1u l=2u ; IBIAS / 2
+xmpb pb pb vrect vrect sg13_hv_pmos w=1u l=4u
+xmps vcg pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA into the cascode stack
+xmcd vcg vcg st vss sg13_hv_nmos w=1u l=1u ; same density as xmcg, so xc sits at the level of st
+xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks' saturation
+
+* The OTA drives the low-impedance source xc of the common-gate device xmcg,
+* and the compensation capacitor returns VOUT's current there (Ahuja). The
+* pass gate then carries no Miller charge and follows VRECT through the pass
+* device's own gate capacitance, so a 0.1 V fall of VRECT is not passed on to VOUT.
+xms1 xc ibias vss vss sg13_lv_nmos w=1u l=2u ; three units, 150 nA
+xms2 xc ibias vss vss sg13_lv_nmos w=1u l=2u
+xms3 xc ibias vss vss sg13_lv_nmos w=1u l=2u
+xmcg gate vcg xc vss sg13_hv_nmos w=3u l=1u ; 150 nA, gm 4 uS puts the xc pole near 3 times the loop's crossover
+xmgu gate pd vrect vrect sg13_hv_pmos w=2u l=4u ; 150 nA pull-up, also the gate's slew after a load drop
+
+* Replica of the sink and the common-gate device sets the pull-up, so that
+* only random mismatch reaches the OTA as an offset current.
+xmrs1 rx ibias vss vss sg13_lv_nmos w=1u l=2u
+xmrs2 rx ibias vss vss sg13_lv_nmos w=1u l=2u
+xmrs3 rx ibias vss vss sg13_lv_nmos w=1u l=2u
+xmrc pd vcg rx vss sg13_hv_nmos w=3u l=1u ; matched to xmcg
+xmpd pd pd vrect vrect sg13_hv_pmos w=2u l=4u ; matched to xmgu
+
+* compensation
+xcc xc vout cap_cmim w=115u l=115u ; 20 pF, crossover near 10 kHz with the OTA's 1.5 uS and a divider of 0.5
 
 * feedback divider, 1 uA at 1.2 V
 xrtop vout tc vss rhigh w=0.5u l=194u ; 574 kohm
@@ -54,9 +78,16 @@ xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulati
 xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the thin-oxide detector
 xmdet sd ibias vss vss sg13_lv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
 xmsx su off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; sinks the Miller current while VOUT rises
+xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on
+
+* Hold xc at vss while starting, because VOUT would otherwise lift it through
+* xcc and the unbiased sinks would need about 100 us to pull it back.
+xmxs xc su vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 Cwire_gate gate vss 5f
+Cwire_xc xc vss 3f
+Cwire_vcg vcg vss 2f
+Cwire_pd pd vss 2f
 Cwire_fb fb vss 3f
 Cwire_su su vss 2f
 Cwire_pwell pwell vss 5f

@@ -10,8 +10,8 @@ XMA b_in parallel_h a_out a_out sg13_hv_pmos w=400u l=0.45u ng=40   ; well on a_
 XMB b_in parallel_h vss vss sg13_hv_nmos w=20u l=0.45u ng=4         ; 200 ohm at VGS 1.3 V, 20 mV at 100 uA
 XMC a_out series_h vrect vrect sg13_hv_pmos w=40u l=0.45u ng=8      ; full VRECT of drive in parallel
 
-* switch wells to substrate
-XWA a_out a_out vss isolbox w=11u l=41u   ; stands for ddnwpsub: the p-well terminal tied to the n-well
+* switch wells to substrate, each the kit's ddnwpsub as an isolbox with its p-well on its n-well
+XWA a_out a_out vss isolbox w=11u l=41u
 XWC vrect vrect vss isolbox w=6u l=9u
 
 * input capacitance for a low-loss match without an on-chip inductor

@@ -39,31 +39,12 @@ XCGB gate_b vrect cap_cmim w=11.5u l=11.5u
 XSA half_a gate_a vrect vmax sg13_hv_pmos w=20u l=0.45u ng=4      ; 1 kOhm when on, 30 ns with a half
 XSB half_b gate_b vrect vmax sg13_hv_pmos w=20u l=0.45u ng=4
 
-* PMOS wells to substrate
-XWM vmax vss reservoir_nwell w=30u l=20u
-XWH half_max vss reservoir_nwell w=4u l=6u
+* PMOS wells to substrate, each the kit's ddnwpsub as an isolbox with its p-well on its n-well
+XWM vmax vmax vss isolbox w=30u l=20u
+XWH half_max half_max vss isolbox w=4u l=6u
 
 * estimated wiring
 Cwire_vmax vmax vss 20f
 Cwire_half_max half_max vss 5f
 Cwire_detect detect vss 2f
 .ends reservoir
-
-* Kit ddnwpsub at xd=0, as in the section. The sign-off netlist reader knows no ddnwpsub.
-.subckt reservoir_nwell nwell bn w=3u l=3u
-Dbottom bn nwell reservoir_nwell_sub area={w*l*1e12}
-Dedge bn nwell reservoir_nwell_edge area={2*(w+l)*1e6} pj={2*(w+l)*1e6}
-Dcorner bn nwell reservoir_nwell_corner area=14.4
-Dcap bn nwell reservoir_nwell_area area={w*l*1e12}
-Dside bn nwell reservoir_nwell_side area={2*(w+l)*1e6}
-.model reservoir_nwell_sub d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 ik=1.023e-9 xti=2.112
-+ bv=94.7 nbv=6 tcv=-422.386e-6 isr=86e-18 rs=5e5
-.model reservoir_nwell_edge d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 jsw=17.26e-18 ik=1.023e-9
-+ xti=2.112 bv=13.54 tcv=-747.415e-6 isr=10e-18 nbv=0.5 rs=10e3
-.model reservoir_nwell_corner d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=389.8354e-18 m=0.3029153 vj=0.51
-+ bv=145 nbv=200
-.model reservoir_nwell_area d tnom=27 level=1 tlevc=0 tlev=2 is=1e-25 cj=70.13e-18 m=0.3874 vj=0.3357
-+ bv=154.5533 nbv=200
-.model reservoir_nwell_side d tnom=27 level=1 tlevc=0 tlev=2 is=1e-40 cj=471.3008e-18 m=0.2842892 vj=0.6372219
-+ bv=154.5533 nbv=200
-.ends reservoir_nwell

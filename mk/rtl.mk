@@ -1,10 +1,11 @@
-# controller: d_cosim library and logic checks
+# controller: d_cosim library, logic checks, netlist and flow
 
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/jamrect_ctrl_cosim.so
 CTRL_SOURCES := rtl/jamrect_ctrl_cosim.v rtl/jamrect_ctrl.sv
+CTRL_NETLIST := build/ctrl/jamrect_ctrl.spice
 
-.PHONY: rtl logic-bench reset-test
+.PHONY: rtl logic-bench reset-test ctrl-netlist flow
 
 rtl: $(COSIM_LIB)
 
@@ -22,3 +23,12 @@ logic-bench:
 
 reset-test:
 	scripts/reset_test.sh
+
+# stdcell subcircuit of the controller for the overhead bench
+ctrl-netlist: $(CTRL_NETLIST)
+
+$(CTRL_NETLIST): rtl/jamrect_ctrl.sv scripts/ctrl_netlist.py
+	scripts/ctrl_netlist.py --out $@
+
+flow:
+	scripts/flow.sh

@@ -81,21 +81,29 @@ module jamrect_ctrl (
     end
 
     // trial abort flags
+    // Each flag is a flop clocked by the abort of its own trial, so that the
+    // outputs react to abort without the clock. Its one asynchronous input is
+    // a registered clear that reset also asserts, because a flop with both an
+    // asynchronous set and a reset does not map to the library.
     logic series_trial, parallel_trial;
-    logic abort_series, abort_parallel, abort_clear, flag_clear;
+    logic abort_series, abort_parallel, abort_clear, flag_clear, flag_clear_q;
     wire  set_abort_series   = abort & series_trial;
     wire  set_abort_parallel = abort & parallel_trial;
+    wire  flag_reset_n       = ~flag_clear_q;
 
-    always_ff @(posedge clk or posedge set_abort_series or negedge rst_n) begin
-        if (!rst_n)                  abort_series <= 1'b0;
-        else if (set_abort_series)   abort_series <= 1'b1;
-        else if (flag_clear)         abort_series <= 1'b0;
+    always_ff @(posedge set_abort_series or negedge flag_reset_n) begin
+        if (!flag_reset_n) abort_series <= 1'b0;
+        else               abort_series <= 1'b1;
     end
 
-    always_ff @(posedge clk or posedge set_abort_parallel or negedge rst_n) begin
-        if (!rst_n)                  abort_parallel <= 1'b0;
-        else if (set_abort_parallel) abort_parallel <= 1'b1;
-        else if (flag_clear)         abort_parallel <= 1'b0;
+    always_ff @(posedge set_abort_parallel or negedge flag_reset_n) begin
+        if (!flag_reset_n) abort_parallel <= 1'b0;
+        else               abort_parallel <= 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) flag_clear_q <= 1'b1;
+        else        flag_clear_q <= flag_clear;
     end
 
     // Pass the flags to the state machine, and clear them one edge after it

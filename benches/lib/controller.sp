@@ -27,5 +27,5 @@ rldo_off ldo_off_src ldo_off 2k
 bstages stages_src 0 v={v(l_stages4)*v(vlogic)}
 rstages stages_src stages 2k
 cstages stages 0 20f
-* logic supply current, estimated
-ilogic vlogic 0 0.5u
+* logic supply current, estimated, none at 0 V
+blogic vlogic 0 i={0.5u*tanh(v(vlogic)/0.1)}

@@ -13,5 +13,5 @@ rldo_off ldo_off_src ldo_off 2k
 cdecision decision 0 2f
 cabort abort 0 2f
 cready ready 0 2f
-* logic supply current, estimated
-ilogic vlogic 0 0.5u
+* logic supply current, estimated, none at 0 V
+blogic vlogic 0 i={0.5u*tanh(v(vlogic)/0.1)}
