@@ -27,7 +27,7 @@ sim: rtl
 	signoff sim signoff/jamrect.toml eff --corner tt --at pav=-6
 
 # own tests
-test: venv rtl
+test: venv rtl ctrl-netlist
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items

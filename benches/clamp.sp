@@ -27,7 +27,7 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 * buffer, no load
 cbuf vout 0 20p
 
-.ic v(vrect)=2.0 v(xdut.half_a)=2.0 v(xdut.half_b)=2.0
+.ic v(vlogic)=1.2 v(vrect)=2.0 v(xdut.half_a)=2.0 v(xdut.half_b)=2.0
 * section diodes, cathode to anode
 .save v(vrect) v(xdut.xcore.a_out) v(xdut.xcore.b_in)
 + v(xdut.xcore.xa.pump1) v(xdut.xcore.xa.mid) v(xdut.xcore.xa.pump2)
@@ -38,8 +38,8 @@ foreach config 0 1
   alterparam par = $config
   reset
   tran 1n 4u 0 100p
-  meas tran vrect_max max v(vrect) from=0.5u to=4u
-  echo "vrect_max = $&vrect_max"
+  meas tran vrect_peak max v(vrect) from=0.5u to=4u
+  echo "vrect_max = $&vrect_peak"
   let a1 = v(xdut.xcore.xa.pump1)
   let a2 = v(xdut.xcore.xa.mid) - v(xdut.xcore.xa.pump1)
   let a3 = v(xdut.xcore.xa.pump2) - v(xdut.xcore.xa.mid)
@@ -49,8 +49,8 @@ foreach config 0 1
   let b3 = v(xdut.xcore.xb.pump2) - v(xdut.xcore.xb.mid)
   let b4 = v(vrect) - v(xdut.xcore.xb.pump2)
   foreach diode a1 a2 a3 a4 b1 b2 b3 b4
-    meas tran vdiode_max max $diode from=0.5u to=4u
-    echo "vdiode_max = $&vdiode_max"
+    meas tran diode_peak max $diode from=0.5u to=4u
+    echo "vdiode_max = $&diode_peak"
   end
   destroy all
 end

@@ -36,7 +36,7 @@ vmeter vout load 0
 iload load 0 pwl(0 0 {t_settle} 0 {t_settle+t_ramp} {i_top})
 vpower power 0 {pav_w}
 
-.ic v(vrect)=2.0
+.ic v(vlogic)=1.2 v(vrect)=2.0
 .save v(vout) i(vmeter) v(vrect) v(power)
 
 .control

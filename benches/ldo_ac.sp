@@ -15,9 +15,11 @@ cload vout 0 {cload}
 
 xldo vrect vout 0 vref ibias 0 0 0 ldo
 
-* Seed the operating point near regulation, pass well included, so that it
-* never falls back to a transient operating point that has not settled.
-.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.9}
+* Seed the operating point near regulation, pass well and overshoot detector
+* included, so that it never falls back to a transient operating point that
+* has not settled.
+.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.7}
++ v(xldo.pu)={vrect} v(xldo.ov)=0
 
 * The loop is left closed. The return ratio is read across the amplifier's
 * inputs, fb / (vref - fb), which matches a broken loop while the pair is

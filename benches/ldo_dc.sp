@@ -15,6 +15,8 @@ cload vout 0 20p
 
 xldo vrect vout 0 vref ibias 0 0 0 ldo
 
+.option rshunt=1e12
+
 * Each point is the end of a DC sweep of VRECT from 0 V, so the solver
 * follows the regulator up from rest and needs no node set. A plain operating
 * point at high VRECT often fails and falls back to an unsettled transient.

@@ -12,7 +12,7 @@ iload vout 0 pwl(0 10u 30u 10u 30.1u 2u 40u 2u 40.1u 10u 60u 10u 60.1u 2u 80u 2u
 cload vout 0 20p
 
 xldo vrect vout 0 vref ibias 0 0 0 ldo
-.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0
+.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)=2.2 v(xldo.gate)=1.5
 
 .control
 tran 10n 80u

@@ -25,8 +25,8 @@ vbuffer vout 0 1.2
 
 .control
 tran 100n 50u
-meas tran i_na avg i(vbuffer) from=40u to=50u
-let i_na = -1e9*i_na
+meas tran i_buffer avg i(vbuffer) from=40u to=50u
+let i_na = -1e9*i_buffer
 echo "i_na = $&i_na"
 .endc
 .end

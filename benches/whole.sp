@@ -15,9 +15,9 @@ jamrect whole circuit with its controller
 .param start_par={pav < -11 ? 1 : (pav >= -6 && iload < 50u ? 1 : 0)}
 .param vrect_guess={start_par ? 1.6 : 2.0}
 
-* settle until release, then one frame and 1 us more
-.param t_release=6u
-.param t_stop=15.2u
+* settle until release, just before a clock edge, then one frame and 1 us more
+.param t_release=7.05u
+.param t_stop=18.2u
 
 * antenna and matching network
 vant src 0 dc 0 sin(0 {vpk} 868meg)
@@ -55,12 +55,14 @@ vpreset_on preset_on 0 pwl(0 1 {t_release} 1 {t_release+1n} 0)
 vmark_release mark_release 0 {t_release}
 vmark_stop mark_stop 0 {t_stop}
 
-.ic v(por)=0 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess}
-.nodeset v(vout)=1.2 v(vlogic)=1.2 v(xdut.xldo.gate)={vrect_guess-0.9} v(xdut.xldo.pwell)={vrect_guess}
+* The shifters' state is undefined at DC while VLOGIC is absent, so the operating point
+* starts with VLOGIC up, as it is in the settled macro.
+.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess}
+.nodeset v(vout)=1.2 v(xdut.xldo.gate)={vrect_guess-0.9} v(xdut.xldo.pwell)={vrect_guess}
 .save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(stages) v(mark_release) v(mark_stop)
 
 .control
-tran 2n 15.2u 0 100p
+tran 2n 18.2u 0 100p
 linearize v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(stages) v(mark_release) v(mark_stop)
 wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(stages) v(mark_release) v(mark_stop)
 .endc

@@ -73,6 +73,24 @@ xmrp run off_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmrn run off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff gate run vrect vrect sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at VRECT while off
 
+* Pull the pass gate to VRECT once VOUT passes about 1.25 V, because the
+* 150 nA pull-up alone lets VOUT reach 1.74 V after a cold start. The
+* feedback tap is compared with VREF by a pair whose fb side is 1.5 times as
+* wide, so it trips 25 mV above VREF and stays off in regulation and through
+* the 10 to 2 uA load step. A lower trip fires on that step and starts a
+* relaxation oscillation with the loop.
+xmot ot pb vrect vrect sg13_hv_pmos w=0.75u l=1u ; 150 nA tail, short so that pb settles within 0.3 us of IBIAS
+xmia1 ov vref ot ot sg13_lv_pmos w=0.5u l=1u
+xmia2 ov vref ot ot sg13_lv_pmos w=0.5u l=1u
+xmib1 dm fb ot ot sg13_lv_pmos w=0.75u l=1u ; 1.5 times as wide, 25 mV offset at 150 nA
+xmib2 dm fb ot ot sg13_lv_pmos w=0.75u l=1u
+xmnd dm dm vss vss sg13_lv_nmos w=0.5u l=2u
+xmno ov dm vss vss sg13_lv_nmos w=0.5u l=2u
+xmin pu ov vss vss sg13_hv_nmos w=0.3u l=0.45u ; off while ov sits near vss in regulation
+xmil pu pb vrect vrect sg13_hv_pmos w=0.5u l=4u ; 25 nA load, small gate on pb
+xmoe oe su vrect vrect sg13_hv_pmos w=2u l=0.5u ; blocks the pull-up while starting, since pu floats without IBIAS
+xmop gate pu oe vrect sg13_hv_pmos w=4u l=0.5u ; fast pull of the pass gate
+
 * start-up pull-down until IBIAS is present
 xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulation, on only while VOUT is well below VRECT
 xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the thin-oxide detector
@@ -91,4 +109,7 @@ Cwire_pd pd vss 2f
 Cwire_fb fb vss 3f
 Cwire_su su vss 2f
 Cwire_pwell pwell vss 5f
+Cwire_ov ov vss 2f
+Cwire_pu pu vss 2f
+Cwire_ot ot vss 2f
 .ends ldo

@@ -2,9 +2,11 @@
 .subckt mn ant rfin vss
 
 * board
-Cshunt ant vss 0.3p
-Lcoil ant coil 52n
-Rcoil coil bond 8.1        ; Q of 35 at 868 MHz
+* Model only the board parasitic at the antenna. The shunt part is left unfitted, because
+* the rectifier's own capacitance already sets the match for both configurations.
+Cshunt ant vss 0.1p
+Lcoil ant coil 68n
+Rcoil coil bond 10.6       ; Q of 35 at 868 MHz
 
 * package
 Lbond bond wire 1n

@@ -15,7 +15,7 @@ XWA a_out a_out vss isolbox w=11u l=41u
 XWC vrect vrect vss isolbox w=6u l=9u
 
 * input capacitance for a low-loss match without an on-chip inductor
-XCM rf vss cap_cmim w=12.9u l=12.9u                                 ; 0.25 pF, brings RFIN to about 0.6 pF with the pad
+XCM rf vss cap_cmim w=8.2u l=8.2u                                   ; 0.1 pF, RFIN near 0.38 pF; more raises the loaded Q and the coil loss at -12 dBm
 
 * estimated wiring
 Cwire_a_out a_out vss 10f

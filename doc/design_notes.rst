@@ -50,6 +50,14 @@ An abort flag that was still pending was applied again at every cycle and overro
 
 SystemVerilog reserves force, so the controller's FORCE port is named force_mode.
 
+Yosys's read_slang rejected the two abort flags, because each had an asynchronous set and an asynchronous reset. Each flag is now a flop clocked by the abort gated with its trial, with D tied high and one asynchronous clear from a registered clear. The first version of that clear was the reset ANDed with the registered clear, and the logic bench, which holds the reset low from time 0, saw no falling edge and left the flags unknown (22 failures). The reset now sets the registered clear, so the flags clear at the first clock edge in reset.
+
+The first flow runs printed every slack as 0.000, because the slack command used returns seconds. The script now reads the slack in ns.
+
+The synthesised controller draws 0.84 uA at tt over a 64 us frame (hand run of its netlist of kit cells), against 0.5 uA in the plan's budget. About 80 % is clock power in its 39 flops, and the platform blocks the kit's clock-gating cells.
+
+The overhead bench with that netlist in place of the d_cosim model stops at about 0.22 us with "timestep too small" in a section well diode, with and without KLU, a node shunt or a 2 ns maximum step. With the d_cosim model and its 0.5 uA estimate the same bench gave 3.68 uA. The row stays open.
+
 Error amplifier
 ---------------
 
@@ -64,12 +72,31 @@ LDO start-up
 
 At ff_hot and VRECT 2.4 V the start-up pull-up, whose gate is on VOUT, overcame the IBIAS detector, and the loop gain fell to 0 dB (ldo_ac, ff_hot). The pull-up was lengthened to 100 um (30 nA at most) and the detector doubled to 100 nA.
 
-Some mismatch samples of ldo_dc at ss_cold and VRECT 2.4 V settled on a wrong operating point. With the pass well's diode in place, about 1 sample in 30 fell into a second state in which the feedback node sits above the OTA's input range and VOUT stays at 2.38 V (tt) or 1.40 V (ss_cold). Node sets on the pass well and gate in ldo_ac and ldo_dc removed every failure, but the second state still exists. The overshoot pull-up would remove it and is not built yet. A first attempt at it, a 2:1 comparator at 1.25 V, broke the operating point at VRECT 1.45 V because its hv mirror, cascode and pair do not fit in 1.45 V.
+Some mismatch samples of ldo_dc at ss_cold and VRECT 2.4 V settled on a wrong operating point. In tt sample 25 ngspice's fallback ended at VOUT 2.39 V with the feedback node at 1.19 V, above the range of the NMOS input pair, so the pair's current division could not lift the pass gate. The amplifier now has a PMOS input pair, which always turns the pass device off when the feedback is high, and ldo_dc needs no node set at any corner. One tt transient from the old bad state returned to 1.205 V within 50 us. It was not run at the other corners.
+
+LDO loop
+--------
+
+With a direct 40 pF Miller capacitor the pass gate followed VOUT, so a 0.1 V fall of VRECT in 0.4 us passed to VOUT and took it to 1.105 V (ldo_tran, tt), and the loop's unity-gain frequency was about 2 kHz. The Miller current now returns through a common-gate device into a low-impedance node (20 pF from VOUT), and the pass gate follows VRECT through the pass device's own gate capacitance. The same fall now moves VOUT by about 10 mV, and ldo_tran gives 1.168 to 1.250 V over the corners.
+
+A fixed 200 nA gate pull-up against a separate 200 nA sink left about 56 mV of systematic offset at the feedback node. A replica branch now sets the pull-up, so only random mismatch gives offset.
+
+The first cascode bias stack was fed from the replica, which needs that same bias, so neither started. The stack now has its own source derived from IBIAS.
+
+During start-up VOUT lifted the common-gate source through the 20 pF, and the sinks would have needed about 100 us to pull it back. A device now holds that node at ground while the start-up pull-down is active.
+
+gmin and source stepping fail while the pass well floats (VRECT near VOUT, both selector devices off), worst at ss_cold near 0 V, and the fallback gave false readings of 2.4 V. ldo_dc takes each value from the end of a DC sweep of VRECT from 0 V, with a 1 Tohm shunt from each node to ground.
+
+With a 100 nA gate pull-up, VOUT reached 1.2608 V after the load drop of ldo_tran at ff_hot. A 150 nA pull-up gives 1.2500 V.
+
+The overshoot pull-up is not built. In a hand cold start (2 V through 20 kohm, bias on at 3 us) VOUT peaked at 1.74 V, because after the pull-down releases the gate rises only at the pull-up's 150 nA.
 
 Supervisor
 ----------
 
 The reset detector first powered up released and then stuck in reset (supervisor hand deck, tt). A coupling capacitor from its detector node to VLOGIC, with resized pull-up and pull-down, fixed both. Its rising trip is still 0.83 V against the planned 1.0 V.
+
+The supervisor's rising trip is 0.83, 1.12 and 0.34 V at tt, ss_cold and ff_hot. A detector built from thresholds spreads by about 0.4 V over the corners, so a reference-based detector is needed.
 
 Clamp
 -----
@@ -94,3 +121,21 @@ Sign-off device list
 --------------------
 
 The sign-off tool stops with "has no .subckt ddnwpsub" on any schematic that uses the kit's n-well diode, because its list of kit devices lacks it. The cells therefore write each isolated n-well's diode as the kit's isolbox with its p-well terminal tied to its n-well. That leaves exactly the ddnwpsub of the same width and length: the two gave the same current, 8.147 pA at 1.5 V and 85 C, in a hand deck.
+Benches
+-------
+
+The first whole run at tt, -10 dBm and 10 uA started with VOUT at -1.35 V and VLOGIC at -0.76 V, and the system never came up. The operating point had settled on the state in which VOUT is unpowered, and the ideal 10 uA load then pulled VOUT below ground, which took VLOGIC, the shifters and the LDO's off input with it. The load and the logic's estimated supply current now taper to zero below about 0.2 V, as a circuit's do, and node sets lead the operating point to the regulating state.
+
+A first hand run with VOUT forced to 1.2 V by an initial condition climbed to 1.36 V in 2 us, because the LDO's slow loop started far from its own operating point. The node sets replace those initial conditions.
+
+The whole deck cost about 6 CPU-minutes a simulated microsecond (hand runs of 0.3 to 2 us at tt). ngspice cuts trtol to 1 whenever XSPICE devices are present, which halved the step, and a relative tolerance of 1e-4 halved it again. With xtrtol=7 and reltol=1e-3 in the RF decks the local truncation error allows about 11 steps an RF cycle, and the cost is about 75 CPU-seconds a microsecond. A larger maximum step then changes nothing.
+
+Cold start
+----------
+
+A cold start at tt, -10 dBm and 10 uA stalls with VRECT at 0.6 to 0.67 V and VOUT at 0.12 V (startup bench). In the rest state the series switch MA gets only its source voltage, about half of VRECT, as gate drive, so below about 1.3 V section A is cut off from section B, and the pass device, with the gate pulled to ground, carries only the 8 uA that the load draws at that VOUT. The rectifier is being reworked, and the start-up row stays open.
+
+Rectifier current at low power
+------------------------------
+
+In the whole run at tt, -10 dBm and 10 uA, VRECT fell from 2.0 V at 0.13 V/us and VOUT with it. A hand deck that holds VRECT at 1.5 V showed why: through the matching network the core gives 1.4 uA at -12 dBm and 6.7 uA at -10 dBm in 4 stages, against 9 and 17 uA in the plan's budget. VOUT also fell while VRECT was still above 1.8 V, because the LDO's pass gate cannot follow a falling VRECT. Both blocks are being reworked.

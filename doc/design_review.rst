@@ -45,7 +45,7 @@ First review of the plan
    * - At a cold start at 0 dBm VRECT rises at 3.7 V/us and VOUT peaks near 1.5 V (near 2 V at +3 dBm). EN rising after 1 us low gives 1.375 V.
      - major
      - A VOUT detector at 1.25 V arms a pull-up of the pass gate.
-     - overshoot bench (project row, not built yet)
+     - overshoot (project row on the start-up bench at 0 and +3 dBm); the pull-up itself is not built yet, and EN rising is not benched yet
    * - In 2 stages at a 2.4 V clamp the thin-oxide diodes see 1.2 V plus a drop of 0.3 to 0.9 V, above their 1.5 V rating.
      - major
      - The clamp threshold is 2.0 V in parallel and 2.4 V in series, which also settles light-load ties toward 4 stages. The reservoir switches' gates and wells go to the highest of VRECT and both halves.
@@ -53,11 +53,11 @@ First review of the plan
    * - A losing trial at the most-power load starves the LDO, so the running circuit would not deliver the efficiency of the held configuration.
      - major
      - The guard bounds the droop to about 0.1 V. Efficiency is defined for each held configuration, as the model gives it, and the datasheet states the efficiency with frames running.
-     - whole-circuit run at the eff_m6 load (make target, not built yet)
+     - whole-circuit run at the eff_m6 load (not built yet)
    * - VRECT settles with a time constant of about 12 us, so a 6 us run started from a guessed state reports the guess. An efficiency bisection costs hundreds of CPU-minutes.
      - major
      - The whole bench settles with the halves apart and restarts from the settled VRECT. Efficiency comes from one slow load ramp per configuration with the halves apart.
-     - whole (settling check in the deck); eff
+     - whole (its post script fails a run whose VRECT moves by over 20 mV in the last 0.5 us before release); eff
    * - The CPU budget of 210 CPU-min left out settling, the rect_core configuration and the fault reruns.
      - major
      - Restated at about 390 CPU-min, about 50 min on 8 cores, with the step size and the saved nodes as the first levers.
@@ -93,7 +93,7 @@ Second review of the plan
    * - The start-up budget leaves out VLOGIC's 20 pF and the 40 pF Miller capacitor, which VOUT also charges, so 5 us is out of reach.
      - major
      - The Miller and VLOGIC capacitors stay off VOUT until it is in regulation. Starting in 2 stages and changing to 4 near 0.8 V cuts the time further.
-     - startup
+     - startup (not met: see the design notes on the cold start)
    * - At +3 dBm VRECT reaches 3.0 V at every power-up, because only the coarse clamp works before VREF and IBIAS exist.
      - major
      - A clamp that holds VRECT under 2.5 V without bias, and a clamp bench that starts from 0 V with VREF and IBIAS absent until VOUT passes 1.0 V.

@@ -11,9 +11,10 @@ export SDC_FILE           = $(JAMRECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # floorplan
-# The power ring of the platform needs a core of 100 um or more, 20 um inside the die.
-export DIE_AREA  = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# The power ring of the platform needs a core of 100 um or more, 20 um inside
+# the die. The core's corners sit on the site and row grid (0.48 by 3.78 um).
+export DIE_AREA  = 0 0 140.64 147.42
+export CORE_AREA = 20.16 22.68 120.48 124.74
 export PLACE_DENSITY = 0.5
 
 # Time and repair both corners, because the stock flow repairs only the one

@@ -7,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 NAMES = ["vout", "vrect", "vlogic", "parallel_h", "stages", "release", "stop"]
-DRIFT_SPAN = 1e-6
+# about one time constant of VRECT with the halves apart
+DRIFT_SPAN = 0.5e-6
 DRIFT_LIMIT = 0.02
 
 
@@ -37,7 +38,7 @@ def main():
     drift = measure.drift([t for t, _ in settled], [v for _, v in settled], DRIFT_SPAN)
     measure.figure("vrect_drift_mv", 1e3 * drift)
     if abs(drift) > DRIFT_LIMIT:
-        raise measure.MeasureError(f"VRECT still moves by {1e3 * drift:.1f} mV in the last us before release")
+        raise measure.MeasureError(f"VRECT still moves by {1e3 * drift:.1f} mV in the last 0.5 us before release")
 
     # frame
     low, high = measure.window(x, table["vout"], release, stop)

@@ -59,8 +59,8 @@ def test_eff_missing_ramp_fails(tmp_path):
 
 # whole circuit
 def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, drift=0.0):
-    x = times(1521, 15.2e-6)
-    release, stop = 6e-6, 15.2e-6
+    x = times(1821, 18.2e-6)
+    release, stop = 7.05e-6, 18.2e-6
     vrect = []
     for t in x:
         if t < release:

@@ -5,8 +5,8 @@ bsys_on sys_on 0 v={1/(1+exp(-(v(vout)-1.0)/5m))}
 bvref vref_raw 0 v={0.6*v(sys_on)}
 rvref vref_raw vref 10k
 bibias 0 ibias i={100n*v(sys_on)}
-* power-on reset, released about 0.7 us after VOUT passes 1.0 V
-rpor sys_on por 300k
+* power-on reset, released about 0.25 us after VOUT passes 1.0 V
+rpor sys_on por 100k
 cpor por 0 1p
 brst rst_raw 0 v={1.2*v(sys_on)/(1+exp(-(v(por)-0.9)/0.02))}
 rrst rst_raw rst_n 1k
