@@ -21,8 +21,8 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 .param off=0
 .include benches/lib/forced.sp
 
-* RF transient: LTE at 11 steps a cycle, so the XSPICE trtol cut is undone
-.options reltol=1e-3 xtrtol=7
+* RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
+.options method=trap reltol=1e-3 xtrtol=7
 
 * buffer, no load
 cbuf vout 0 20p

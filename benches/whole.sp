@@ -5,8 +5,8 @@ jamrect whole circuit with its controller
 .include benches/lib/system.sp
 .include benches/lib/controller.sp
 
-* RF transient: LTE at 11 steps a cycle, so the XSPICE trtol cut is undone
-.options reltol=1e-3 xtrtol=7
+* RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
+.options method=trap reltol=1e-3 xtrtol=7
 
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}

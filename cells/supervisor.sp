@@ -25,11 +25,11 @@ xrc t1 vss vss rhigh w=0.5u l=1103u ; 3 Mohm
 xmlv m t1 vss vss sg13_lv_nmos w=0.6u l=2u ; thin oxide, a few nA at the trip at tt
 xmm1 m m vlogic vlogic sg13_lv_pmos w=0.3u l=1u ; small gates, the mirror pole must follow tens of pA at ss_cold
 xmm2 det m vlogic vlogic sg13_lv_pmos w=0.3u l=1u ; mirror 1:1
-xmhv det t2 vss vss sg13_hv_nmos w=0.7u l=1u ; thick oxide, width sets the trip near 1.0 V
+xmhv det t2 vss vss sg13_hv_nmos w=0.9u l=1u ; thick oxide, width sets the trip near 1.0 V
 
 * hysteresis, a second thick-oxide device once released
 xmys det reset_n hy vss sg13_lv_nmos w=0.15u l=0.13u
-xmhy hy t2 vss vss sg13_hv_nmos w=0.7u l=4u ; about a quarter strength, lowers the falling trip
+xmhy hy t2 vss vss sg13_hv_nmos w=0.9u l=4u ; about a quarter strength, lowers the falling trip
 
 xcd det vlogic cap_cmim w=1.5u l=1.5u ; lifts det with VLOGIC so the detector powers up in reset
 

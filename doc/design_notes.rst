@@ -128,14 +128,18 @@ The first whole run at tt, -10 dBm and 10 uA started with VOUT at -1.35 V and VL
 
 A first hand run with VOUT forced to 1.2 V by an initial condition climbed to 1.36 V in 2 us, because the LDO's slow loop started far from its own operating point. The node sets replace those initial conditions.
 
-The whole deck cost about 6 CPU-minutes a simulated microsecond (hand runs of 0.3 to 2 us at tt). ngspice cuts trtol to 1 whenever XSPICE devices are present, which halved the step, and a relative tolerance of 1e-4 halved it again. With xtrtol=7 and reltol=1e-3 in the RF decks the local truncation error allows about 11 steps an RF cycle, and the cost is about 75 CPU-seconds a microsecond. A larger maximum step then changes nothing.
+The whole deck cost about 6 CPU-minutes a simulated microsecond (hand runs of 0.3 to 2 us at tt). ngspice cuts trtol to 1 whenever XSPICE devices are present, which halved the step, and a relative tolerance of 1e-4 halved it again. With xtrtol=7 and a relative tolerance of 1e-3 in the RF decks the local truncation error allows about 11 steps an RF cycle, and the cost is about 75 CPU-seconds a microsecond. A larger maximum step then changes nothing. See the next notes for why these decks must use the trapezoidal method at that tolerance.
 
 Cold start
 ----------
 
-A cold start at tt, -10 dBm and 10 uA stalls with VRECT at 0.6 to 0.67 V and VOUT at 0.12 V (startup bench). In the rest state the series switch MA gets only its source voltage, about half of VRECT, as gate drive, so below about 1.3 V section A is cut off from section B, and the pass device, with the gate pulled to ground, carries only the 8 uA that the load draws at that VOUT. The rectifier is being reworked, and the start-up row stays open.
+A cold start at tt, -10 dBm and 10 uA stalled with VRECT at 0.6 to 0.67 V and VOUT at 0.12 V (startup bench, gear integration). Part of that was the damping described below. In the rest state the series switch MA also gets only its source voltage, about half of VRECT, as gate drive, and at ss_cold it still drops 0.1 to 0.4 V during a cold start. A hand deck of the core alone into 20 pF and 100 kohm from 0 V reaches 1.41 V at 3 us at tt and 1.36 V only at 5 us at ss_cold. A gate drive boosted from the RF would fix it and is not built.
 
 Rectifier current at low power
 ------------------------------
 
-In the whole run at tt, -10 dBm and 10 uA, VRECT fell from 2.0 V at 0.13 V/us and VOUT with it. A hand deck that holds VRECT at 1.5 V showed why: through the matching network the core gives 1.4 uA at -12 dBm and 6.7 uA at -10 dBm in 4 stages, against 9 and 17 uA in the plan's budget. VOUT also fell while VRECT was still above 1.8 V, because the LDO's pass gate cannot follow a falling VRECT. Both blocks are being reworked.
+In the whole run at tt, -10 dBm and 10 uA, VRECT fell from 2.0 V at 0.13 V/us and VOUT with it. A hand deck that holds VRECT at 1.5 V gave 1.4 uA at -12 dBm and 6.7 uA at -10 dBm in 4 stages, against 9 and 17 uA in the plan's budget. The circuit was not at fault: gear integration at a relative tolerance of 1e-3 with a 100 ps step damps the 868 MHz network and loses about 60 % of the core's output. With gear at 1e-4 and a 20 ps step the same core gives 16.7 uA at 1.4 V, and the trapezoidal method at 1e-3 and 100 ps stays within 2 % of that at a quarter of the cost. The RF decks now use the trapezoidal method.
+
+Most of the remaining loss at low power was in the coil. With 0.6 pF at RFIN the loaded Q was 17 to 34 against the coil's 35 at -12 dBm, so up to half of the accepted power heated the coil. The on-chip match capacitor is now 0.1 pF and the coil 68 nH, which raises the share of the available power that reaches the core at ss_cold and -12 dBm from 38 % to 67 % (core hand decks).
+
+A thin-oxide series link (an lv PMOS and NMOS with a thick-oxide keeper divider) was tried in place of MA. In the rest state, with both controls low and B's input pumped below ground, it formed a loop around section B with MC and slowed the cold start, so the thick-oxide MA stays. A kit isolbox on B's input stopped ngspice at a cold start, where that node swings to -0.47 V, so a well there must use the section's copy of the well diode.

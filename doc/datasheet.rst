@@ -1,0 +1,121 @@
+jamrect datasheet
+=================
+
+jamrect converts 868 MHz power from a 50 ohm antenna into a regulated 1.2 V for the buffer capacitor of a sensor microcontroller. You connect the antenna through an external shunt capacitor and coil, and the bond wire to RFIN. The rectifier is two 2-stage Dickson sections of diode-connected thin-oxide PMOS, each with its well and gate on its cathode. Three thick-oxide switches place them in series (4 stages) for low input power or in parallel (2 stages) for high input power. The rectifier output, VRECT, feeds a split reservoir of two 30 pF halves, a shunt clamp, the LDO and the comparators. The LDO regulates VOUT, and a supervisor feeds the controller's own rail, VLOGIC, from VOUT.
+
+Every figure in this datasheet comes from the schematic (transistors with estimated wire loads) unless it says otherwise. No layout and no Verilog-A model exist yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Use
+   * - RFIN
+     - in
+     - RF
+     - pad after the bond wire
+   * - VOUT
+     - out
+     - 1.2 V
+     - regulated output into a buffer capacitor of 20 pF to 1 nF, 0 to 250 uA
+   * - VRECT
+     - inout
+     - 1.3 to 2.5 V
+     - rectifier output, for test
+   * - VSS
+     - ground
+     -
+     -
+   * - VREF
+     - in
+     - 0.6 V
+     - system reference through its 10 kohm output resistance
+   * - IBIAS
+     - in
+     -
+     - 100 nA into the pin, from the system
+   * - CLK, RST_N, EN
+     - in
+     - VOUT
+     - 1 MHz clock, system reset (low resets), enable
+   * - FORCE, FORCE_PAR
+     - in
+     - VOUT
+     - while FORCE is high no frame runs, the halves are held apart and FORCE_PAR selects 2 stages
+   * - TRIM[1:0]
+     - in
+     - VOUT
+     - target offset: 00 0 mV, 01 +25 mV, 10 -50 mV, 11 -25 mV
+   * - STAGES
+     - out
+     - VOUT
+     - 1 while 4 stages are selected
+
+Operation
+---------
+
+At power-up every node is at 0 V and the system's VREF and IBIAS are absent. Every control net rests in 4 stages with both halves held apart, and the LDO's start-up pull-down lets VOUT follow VRECT. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. The halves then join VRECT, and the first frame starts when the guard reports both halves ready.
+
+A frame lasts 64 clock cycles. In cycles 0 and 1 the rectifier runs in series with half B held, and in cycles 2 and 3 in parallel with half A held. At edge 4 the comparator compares the two halves, and at edge 5 the controller keeps the configuration whose half is higher and rejoins the halves. If VRECT falls 0.1 V below the held half during a trial, the guard aborts the trial at once, and the other configuration is kept.
+
+EN low stops the frames, joins the halves, opens the LDO's divider and turns its pass device off. FORCE high stops the frames and holds the halves apart, so that you can measure one configuration.
+
+Controller timing
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Configuration
+     - Half A
+     - Half B
+     - Guard
+     - Strobe
+   * - join, until ready
+     - kept
+     - joined
+     - joined
+     - on
+     - off
+   * - 0 and 1
+     - 4 stages
+     - joined
+     - held
+     - on
+     - off
+   * - 2 and 3
+     - 2 stages
+     - held
+     - joined
+     - on
+     - off
+   * - 4
+     - 2 stages
+     - held
+     - joined
+     - on
+     - on
+   * - 5 to 63
+     - the winner
+     - joined
+     - joined
+     - off
+     - off
+
+A change of EN, FORCE or ready takes effect at the third rising clock edge after it.
+
+Characteristics
+---------------
+
+CHARACTERISTICS
+
+Plots
+-----
+
+PLOTS
