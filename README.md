@@ -21,12 +21,14 @@ Rows not yet met, and parts not yet built, are listed in `signoff/pending`, whic
 
 ## Use
 
-You need the tools of the machine image: ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Yosys, OpenROAD, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+You need the tools of the machine image: ngspice 45 with the kit's OSDI models, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. The Python packages (pytest and matplotlib) are installed by `make` into `build/venv`.
 
     make sim      # the whole circuit at -6 dBm, typical: VOUT, the kept configuration and the efficiency
     make check    # the project's tests, then `signoff run` on every configuration in signoff/
 
-`.ci/run` sets up the Python environment in `build/venv` and runs `make check`.
+`make check` builds everything from source first: the Python environment, the controller's d_cosim library (Verilator through ngspice's vlnggen) and its netlist of kit cells (Yosys). `.ci/run` runs `make check`. Other targets are `make gmid` (gm/ID tables of the four kit MOS devices at the three corners, in build/gmid), `make logic-bench`, `make reset-test` and `make flow`.
+
+The gm/ID tables come from scripts/gmid.py, which sweeps ngspice itself. pygmid was not tried.
 
 ## Sign-off
 
