@@ -10,12 +10,13 @@ rref vrefsys vref 10k
 ibias 0 ibias 100n
 
 * load, trim code 00
-iload vout 0 {idc}
+* The load tapers to zero below about 0.2 V, so the sweep from VRECT = 0 never drives VOUT negative.
+bload vout 0 i={idc*tanh(v(vout)/0.1)}
 cload vout 0 20p
 
 xldo vrect vout 0 vref ibias 0 0 0 ldo
 
-.option rshunt=1e12
+.option rshunt=1e10
 
 * Each point is the end of a DC sweep of VRECT from 0 V, so the solver
 * follows the regulator up from rest and needs no node set. A plain operating

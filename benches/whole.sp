@@ -17,7 +17,7 @@ jamrect whole circuit with its controller
 
 * settle until release, just before a clock edge, then one frame and 1 us more
 .param t_release=7.05u
-.param t_stop=18.2u
+.param t_stop=21.7u
 
 * antenna and matching network
 vant src 0 dc 0 sin(0 {vpk} 868meg)
@@ -62,7 +62,7 @@ vmark_stop mark_stop 0 {t_stop}
 .save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(stages) v(mark_release) v(mark_stop)
 
 .control
-tran 2n 18.2u 0 100p
+tran 2n 21.7u 0 100p
 linearize v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(stages) v(mark_release) v(mark_stop)
 wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(stages) v(mark_release) v(mark_stop)
 .endc

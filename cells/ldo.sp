@@ -71,7 +71,7 @@ xmfyp sy tn1 fb vout sg13_lv_pmos w=0.5u l=0.13u
 * enable, VRECT domain
 xmrp run off_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmrn run off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmoff gate run vrect vrect sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at VRECT while off
+xmoff gate run pwell pwell sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at the higher of VRECT and VOUT while off, so a charged buffer cannot discharge backwards
 
 * Pull the pass gate to VRECT once VOUT passes about 1.25 V, because the
 * 150 nA pull-up alone lets VOUT reach 1.74 V after a cold start. The

@@ -89,14 +89,18 @@ gmin and source stepping fail while the pass well floats (VRECT near VOUT, both 
 
 With a 100 nA gate pull-up, VOUT reached 1.2608 V after the load drop of ldo_tran at ff_hot. A 150 nA pull-up gives 1.2500 V.
 
-The overshoot pull-up is not built. In a hand cold start (2 V through 20 kohm, bias on at 3 us) VOUT peaked at 1.74 V, because after the pull-down releases the gate rises only at the pull-up's 150 nA.
+In a hand cold start (2 V through 20 kohm, bias on at 3 us) VOUT peaked at 1.74 V, because after the start-up pull-down releases the gate rises only at the 150 nA pull-up. An overshoot pull-up now compares the feedback with VREF in a PMOS pair whose feedback side is 1.5 times as wide, trips about 25 mV above VREF (1.25 V at VOUT) and pulls the pass gate to VRECT. The peak is now 1.284, 1.289 and 1.293 V at tt, ss_cold and ff_hot, still over 1.26 V. Detecting the overshoot from the OTA's output was too slow (1.65 V), because the compensation ties that node to VOUT. A comparator tail with 28 um2 of gate area did not settle in the first 0.5 us after IBIAS arrived. A trip at 1.23 V fired on the 10 to 2 uA load step of ldo_tran and started a relaxation oscillation between 0.92 and 1.33 V. A pull-up limited to 5 or 20 uA let the peak rise to 1.4 V.
 
 Supervisor
 ----------
 
 The reset detector first powered up released and then stuck in reset (supervisor hand deck, tt). A coupling capacitor from its detector node to VLOGIC, with resized pull-up and pull-down, fixed both. Its rising trip is still 0.83 V against the planned 1.0 V.
 
-The supervisor's rising trip is 0.83, 1.12 and 0.34 V at tt, ss_cold and ff_hot. A detector built from thresholds spreads by about 0.4 V over the corners, so a reference-based detector is needed.
+A detector built from one threshold tripped at 0.83, 1.12 and 0.34 V at tt, ss_cold and ff_hot. The reset now releases where three eighths of VLOGIC equal the difference of the gate voltages of a thick-oxide device on a half tap and a thin-oxide device on an eighth tap of a 24 Mohm rhigh divider, a difference that moves by about 25 mV over the corners (DC sweeps). The rising trip is 0.977, 1.043 and 0.963 V at tt, ss_cold and ff_hot (supervisor hand bench, 1.3 V/ms ramps).
+
+A divider of diode-connected devices carried only pA at ss_cold, so its taps lagged by tens of us. A thin-oxide device of minimum length on a quarter tap drew over 200 nA at 1.2 V and tripped at 1.14 V, and mirror gates of 0.5 um by 4 um with a 37 fF start-up capacitor gave a 1.22 V trip at ss_cold. Without the start-up capacitor the supervisor powered up released at ss_cold, so 3.4 fF remains.
+
+At ss_cold the detector's currents are in the fA range, and its falling trip was not reached in a 1 ms fall. At ff_hot it draws 405 nA against the 100 nA budget. Both are open.
 
 Clamp
 -----
