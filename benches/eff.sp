@@ -45,7 +45,8 @@ foreach config 0 1
   reset
   tran 1n 16u 0 100p
   linearize v(vout) i(vmeter) v(vrect) v(power)
-  wrdata eff_$config.txt v(vout) i(vmeter) v(vrect) v(power)
+  set table = eff_{$config}.txt
+  wrdata $table v(vout) i(vmeter) v(vrect) v(power)
   destroy all
 end
 .endc

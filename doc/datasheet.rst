@@ -113,9 +113,64 @@ A change of EN, FORCE or ready takes effect at the third rising clock edge after
 Characteristics
 ---------------
 
-CHARACTERISTICS
+.. list-table:: From the sign-off run that CI made on commit 6fd75cb, schematic, at the corners tt, ss_cold and ff_hot unless named
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+     - Value
+   * - VOUT over a frame
+     - -10 dBm, 10 uA, tt
+     - 1.202 to 1.219 V
+   * - VOUT over a frame
+     - -12 dBm, 2 uA, every corner
+     - 1.182 to 1.218 V
+   * - kept configuration
+     - -12 dBm, 2 uA
+     - 4 stages at tt, 2 stages at ss_cold and ff_hot
+   * - kept configuration
+     - -10 dBm, 10 uA, tt
+     - 2 stages
+   * - cold start to within 5 %
+     - -10 dBm, 20 pF, 10 uA
+     - 9.4 us at tt, 8.0 us at ff_hot, not reached in 10 us at ss_cold
+   * - LDO phase margin
+     - 0 to 250 uA, 20 pF to 1 nF, VRECT 1.45 to 2.4 V
+     - 83.9 to 89.8 degrees
+   * - clamp phase margin
+     - 10 uA to 1 mA, 5 to 65 pF
+     - 85.4 to 110.7 degrees
+   * - peak VRECT
+     - +3 dBm, no load
+     - 2.07 to 2.91 V
+   * - comparator
+     - 50 mV at 1.3 and 2.5 V, 30 mismatch samples, tt
+     - every decision right
+   * - guard abort threshold
+     - 
+     - 77 to 113 mV
+   * - section diode reverse current
+     - 1.2 V
+     - 0.013 to 65 nA
+   * - control overhead
+     - VRECT 1.8 V, tt, controller under d_cosim with a 0.5 uA estimate (hand run of the overhead bench)
+     - 3.68 uA
+   * - logic supply current
+     - netlist of kit cells, 64 us frame, tt (hand run)
+     - 0.84 uA
+   * - logic timing
+     - routed, slow and fast Liberty, 5 % derate
+     - setup slack 19.2 ns, hold slack 0.115 ns, no route violations
+
+The efficiency, the overhead bench with the controller's netlist, the trim code and the Verilog-A model have no figure yet.
 
 Plots
 -----
 
-PLOTS
+.. figure:: img/whole_m12_tt.png
+
+   VRECT, VOUT and the switches' gate net at -12 dBm and 2 uA, tt. The frame starts in 2 stages, tries 4 stages from 15.1 us and 2 stages from 17.1 us, and keeps 4 stages at 20.1 us. Made by scripts/plot.py from the whole bench's table of the sign-off run of commit 6fd75cb (schematic).
+
+.. figure:: img/whole_m10_tt.png
+
+   The same at -10 dBm and 10 uA, tt, where the frame keeps 2 stages. Made by scripts/plot.py from the same sign-off run (schematic).

@@ -147,3 +147,12 @@ In the whole run at tt, -10 dBm and 10 uA, VRECT fell from 2.0 V at 0.13 V/us an
 Most of the remaining loss at low power was in the coil. With 0.6 pF at RFIN the loaded Q was 17 to 34 against the coil's 35 at -12 dBm, so up to half of the accepted power heated the coil. The on-chip match capacitor is now 0.1 pF and the coil 68 nH, which raises the share of the available power that reaches the core at ss_cold and -12 dBm from 38 % to 67 % (core hand decks).
 
 A thin-oxide series link (an lv PMOS and NMOS with a thick-oxide keeper divider) was tried in place of MA. In the rest state, with both controls low and B's input pumped below ground, it formed a loop around section B with MC and slowed the cold start, so the thick-oxide MA stays. A kit isolbox on B's input stopped ngspice at a cold start, where that node swings to -0.47 V, so a well there must use the section's copy of the well diode.
+Efficiency bench
+----------------
+
+The eff run of the sign-off run on commit 6fd75cb stopped after its second ramp, because ngspice read the file name eff_$config.txt as the variable config.txt. The name is now built in a variable first. The bench has not been rerun since.
+
+Whole bench timing
+------------------
+
+The first whole runs ended at 18.2 us, before the frame's decision. After the release of FORCE the controller needs three edges to join, the guard then reports ready, and three more edges start the frame, so at tt the series trial starts at 15.1 us and the decision falls at 20.1 us. The run now ends at 21.7 us (plot of the sign-off run at -12 dBm).
