@@ -19,10 +19,10 @@ $(COSIM_LIB): $(CTRL_SOURCES)
 	test -f $@
 
 logic-bench:
-	scripts/logic_bench.sh
+	scripts/icarus_test.sh jamrect_ctrl_tb failures
 
 reset-test:
-	scripts/reset_test.sh
+	scripts/icarus_test.sh jamrect_ctrl_reset_tb unknown_outputs
 
 # stdcell subcircuit of the controller for the overhead bench
 ctrl-netlist: $(CTRL_NETLIST)
