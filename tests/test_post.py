@@ -57,6 +57,15 @@ def test_eff_missing_ramp_fails(tmp_path):
     assert "eff_pct" not in figures
 
 
+def test_eff_run_that_ends_before_the_ramp_fails(tmp_path):
+    x = times(21, 20e-9)
+    for name in ("eff_0.txt", "eff_1.txt"):
+        write_table(tmp_path / name, x, [[1.2] * len(x), [0.0] * len(x), [2.0] * len(x), [251e-6] * len(x)])
+    code, figures = run("post_eff.py", tmp_path)
+    assert code != 0
+    assert "eff_pct" not in figures
+
+
 # whole circuit
 def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, drift=0.0):
     x = times(1821, 18.2e-6)
