@@ -41,6 +41,14 @@ def read_table(path, names):
     return columns
 
 
+def index_at(x, time):
+    """Index of the first sample at or after time."""
+    for index, position in enumerate(x):
+        if position >= time:
+            return index
+    raise MeasureError(f"no sample at or after {time}; the data ends at {x[-1] if x else None}")
+
+
 def window(x, y, start, stop):
     """Least and greatest value of y for start <= x <= stop."""
     if stop <= start:

@@ -13,9 +13,7 @@ CONFIGS = {"series": "eff_0.txt", "parallel": "eff_1.txt"}
 
 def efficiency(path):
     table = measure.read_table(path, ["vout", "load", "vrect", "power"])
-    start = next((i for i, t in enumerate(table["x"]) if t >= SETTLE), None)
-    if start is None:
-        raise measure.MeasureError(f"{path} ends at {table['x'][-1]}, before the ramp starts")
+    start = measure.index_at(table["x"], SETTLE)
     load = table["load"][start:]
     vout = table["vout"][start:]
     best, index = measure.largest_load(load, vout, VMIN)

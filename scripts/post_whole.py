@@ -17,13 +17,6 @@ def stages_at(table, index):
     return 2 if table["parallel_h"][index] > 0.5 * table["vrect"][index] else 4
 
 
-def index_at(x, time):
-    for index, position in enumerate(x):
-        if position >= time:
-            return index
-    raise measure.MeasureError(f"no sample at {time}")
-
-
 def main():
     folder = measure.run_folder()
     print(f"post_whole: reading {folder / 'whole.txt'}", file=sys.stderr, flush=True)
@@ -38,14 +31,14 @@ def main():
     drift = measure.drift([t for t, _ in settled], [v for _, v in settled], DRIFT_SPAN)
     measure.figure("vrect_drift_mv", 1e3 * drift)
     if abs(drift) > DRIFT_LIMIT:
-        raise measure.MeasureError(f"VRECT still moves by {1e3 * drift:.1f} mV in the last 0.5 us before release")
+        raise measure.MeasureError(f"VRECT still moves by {1e3 * drift:.1f} mV in the last {1e6 * DRIFT_SPAN:g} us before release")
 
     # frame
     low, high = measure.window(x, table["vout"], release, stop)
     measure.figure("vout", low)
     measure.figure("vout", high)
     vrect_low, _ = measure.window(x, table["vrect"], release, stop)
-    start = index_at(x, release)
+    start = measure.index_at(x, release)
     measure.figure("droop_mv", 1e3 * (table["vrect"][start] - vrect_low))
     measure.figure("vlogic_min", measure.window(x, table["vlogic"], release, stop)[0])
     measure.figure("stages_start", stages_at(table, start))

@@ -44,6 +44,17 @@ def test_window_outside_data_fails():
         measure.window([0, 1], [1, 1], 1, 0.5)
 
 
+# sample index
+def test_index_at_first_sample_at_or_after():
+    assert measure.index_at([0, 1, 2, 3], 1.5) == 2
+    assert measure.index_at([0, 1, 2, 3], 1) == 1
+
+
+def test_index_at_past_the_end_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.index_at([0, 1], 2)
+
+
 # averages
 def test_mean_of_ramp_is_midpoint():
     x = ramp(11, 0.0, 10.0)
