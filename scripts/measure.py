@@ -99,26 +99,6 @@ def settle_time(x, y, target, tolerance, start=None):
     return settled
 
 
-def largest_load(load, vout, vmin):
-    """Largest load on a rising ramp before vout first falls below vmin.
-
-    Returns the load and the index of that sample; a ramp that starts out of regulation fails.
-    """
-    if not load:
-        raise MeasureError("no data")
-    if vout[0] < vmin:
-        raise MeasureError(f"out of regulation at the ramp's start ({vout[0]:.4f} V)")
-    for earlier, later in zip(load, load[1:]):
-        if later < earlier:
-            raise MeasureError("the load ramp does not rise")
-    best = 0
-    for index, value in enumerate(vout):
-        if value < vmin:
-            break
-        best = index
-    return load[best], best
-
-
 def drift(x, y, span):
     """Change of y over the last span of x: how far a settling run still moves."""
     if not x or x[-1] - x[0] < span:

@@ -94,31 +94,6 @@ def test_settle_time_from_start():
     assert measure.settle_time(x, y, 1.2, 0.05, start=1) == 1
 
 
-# load ramp
-def test_largest_load_on_ramp():
-    load = ramp(101, 0.0, 100e-6)
-    vout = [1.2 if i < 60e-6 else 1.2 - (i - 60e-6) * 1e4 for i in load]
-    best, index = measure.largest_load(load, vout, 1.14)
-    assert best == pytest.approx(66e-6, abs=1e-6)
-    assert vout[index] >= 1.14
-
-
-def test_largest_load_stops_at_first_drop():
-    load = [0, 1, 2, 3, 4]
-    vout = [1.2, 1.2, 1.1, 1.2, 1.2]
-    assert measure.largest_load(load, vout, 1.14) == (1, 1)
-
-
-def test_largest_load_out_of_regulation_at_start_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.largest_load([0, 1], [1.0, 1.2], 1.14)
-
-
-def test_largest_load_falling_ramp_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.largest_load([2, 1], [1.2, 1.2], 1.14)
-
-
 # drift
 def test_drift_sign():
     x = ramp(11, 0.0, 10.0)
