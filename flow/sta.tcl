@@ -13,3 +13,8 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators >> $::env(S
 
 puts "setup_slack_ns = [format %.3f [worst_slack -max]]"
 puts "hold_slack_ns = [format %.3f [worst_slack -min]]"
+
+# design-rule violators
+puts "max_slew_violations = [sta::max_slew_violation_count]"
+puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
+puts "max_fanout_violations = [sta::max_fanout_violation_count]"

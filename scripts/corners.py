@@ -4,7 +4,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("PDK_ROOT is not set")
+PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = PDK / "models"
 
 with open(ROOT / "signoff" / "jamrect.limits.toml", "rb") as stream:

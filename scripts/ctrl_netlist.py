@@ -131,6 +131,16 @@ def write_spice(module, pins, out, rtl, liberty):
             nodes.append(names[bit])
         lines.append(f"X{index} {' '.join(nodes)} {kind}")
 
+    # Add a wire load on every net: 1 fF plus 0.5 fF for each pin that it reaches.
+    # Without any wiring capacitance the transistor-level transient stalls with
+    # 'timestep too small' on the fastest internal nodes.
+    pin_count = {}
+    for line in lines[6:]:
+        for label in line.split()[1:-1]:
+            if label not in SUPPLIES.values():
+                pin_count[label] = pin_count.get(label, 0) + 1
+    for label in sorted(pin_count):
+        lines.append(f"Cwire_{label} {label} vss {1 + 0.5 * pin_count[label]:g}f")
     lines += [f".ends {TOP}", ""]
     out.write_text("\n".join(lines))
     return len(module["cells"])

@@ -34,7 +34,7 @@ for stage in synth floorplan place cts route finish; do
 done
 
 # time the routed block at each corner alone
-declare -A setup hold
+declare -A setup hold drv
 for corner in slow fast; do
     case $corner in
         slow) liberty=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -55,6 +55,14 @@ for corner in slow fast; do
         exit 1
     fi
     echo "  setup ${setup[$corner]} ns, hold ${hold[$corner]} ns"
+    for check in slew capacitance fanout; do
+        count=$(sed -n "s/^max_${check}_violations = \([0-9][0-9]*\)\$/\1/p" "$work/sta_$corner.log")
+        if [[ -z "$count" ]]; then
+            echo "timing at the $corner corner gave no max $check count" >&2
+            exit 1
+        fi
+        drv[$check]=$(( ${drv[$check]:-0} + count ))
+    done
 done
 
 # count what the detailed router left
@@ -83,3 +91,6 @@ worst() { printf '%s\n' "$@" | sort -g | head -n 1; }
 echo "setup_slack_ns = $(worst "${setup[slow]}" "${setup[fast]}")"
 echo "hold_slack_ns = $(worst "${hold[slow]}" "${hold[fast]}")"
 echo "route_violations = $violations"
+echo "slew_violators = ${drv[slew]}"
+echo "capacitance_violators = ${drv[capacitance]}"
+echo "fanout_violators = ${drv[fanout]}"

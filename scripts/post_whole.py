@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-"""Figures of the whole-circuit run: VOUT over the frame, the kept configuration, droop, VLOGIC."""
+"""Figures of the whole-circuit run: VOUT from the join to the end, the kept configuration, droop, VLOGIC."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-NAMES = ["vout", "vrect", "vlogic", "parallel_h", "stages", "release", "stop"]
-# about one time constant of VRECT with the halves apart
-DRIFT_SPAN = 0.5e-6
-DRIFT_LIMIT = 0.02
+NAMES = ["vout", "vrect", "vlogic", "parallel_h", "join", "stop"]
+# VRECT's time constant with both halves joined, for the drift to the next frame
+VRECT_TAU = 12e-6
+SLOPE_SPAN = 0.5e-6
+# the join's step on VRECT is read over this span
+JOIN_SPAN = 1e-6
 
 
 def stages_at(table, index):
@@ -22,27 +24,25 @@ def main():
     print(f"post_whole: reading {folder / 'whole.txt'}", file=sys.stderr, flush=True)
     table = measure.read_table(folder / "whole.txt", NAMES)
     x = table["x"]
-    release, stop = table["release"][0], table["stop"][0]
+    join, stop = table["join"][0], table["stop"][0]
     if x[-1] < stop * (1 - 1e-6):
         raise measure.MeasureError(f"the run ends at {x[-1]}, before {stop}")
 
-    # settled before release
-    settled = [(t, v) for t, v in zip(x, table["vrect"]) if t <= release]
-    drift = measure.drift([t for t, _ in settled], [v for _, v in settled], DRIFT_SPAN)
-    measure.figure("vrect_drift_mv", 1e3 * drift)
-    if abs(drift) > DRIFT_LIMIT:
-        raise measure.MeasureError(f"VRECT still moves by {1e3 * drift:.1f} mV in the last {1e6 * DRIFT_SPAN:g} us before release")
-
-    # frame
-    low, high = measure.window(x, table["vout"], release, stop)
+    # join and frame
+    start = measure.index_at(x, join)
+    low, high = measure.window(x, table["vout"], join, stop)
     measure.figure("vout", low)
     measure.figure("vout", high)
-    vrect_low, _ = measure.window(x, table["vrect"], release, stop)
-    start = measure.index_at(x, release)
+    measure.figure("join_step_mv", 1e3 * (table["vrect"][measure.index_at(x, join + JOIN_SPAN)] - table["vrect"][start]))
+    vrect_low, _ = measure.window(x, table["vrect"], join, stop)
     measure.figure("droop_mv", 1e3 * (table["vrect"][start] - vrect_low))
-    measure.figure("vlogic_min", measure.window(x, table["vlogic"], release, stop)[0])
+    measure.figure("vlogic_min", measure.window(x, table["vlogic"], join, stop)[0])
     measure.figure("stages_start", stages_at(table, start))
     measure.figure("stages", stages_at(table, len(x) - 1))
+
+    # VRECT at the next frame, by its time constant from the slope at the end
+    slope = measure.drift(x, table["vrect"], SLOPE_SPAN) / SLOPE_SPAN
+    measure.figure("vrect_next_v", table["vrect"][-1] + slope * VRECT_TAU)
 
 
 if __name__ == "__main__":

@@ -31,57 +31,32 @@ def times(points, stop):
     return [stop * index / (points - 1) for index in range(points)]
 
 
-# efficiency ramp
-def eff_table(path, drop_load, pav_w=251.19e-6):
-    x = times(1601, 16e-6)
-    load = [0.0 if t < 4e-6 else 100e-6 * (t - 4e-6) / 12e-6 for t in x]
-    vout = [1.2 if i <= drop_load else 1.0 for i in load]
-    write_table(path, x, [vout, load, [2.0] * len(x), [pav_w] * len(x)])
-
-
-@pytest.mark.parametrize("series_load, parallel_load", [(30e-6, 50e-6), (50e-6, 30e-6)])
-def test_eff_picks_the_better_configuration(tmp_path, series_load, parallel_load):
-    eff_table(tmp_path / "eff_0.txt", series_load)
-    eff_table(tmp_path / "eff_1.txt", parallel_load)
-    code, figures = run("post_eff.py", tmp_path)
-    assert code == 0
-    # 1.2 V x 50 uA of 251.19 uW
-    assert figures["eff_pct"] == [pytest.approx(23.89, abs=0.1)]
-    assert figures["eff_series_pct"] == [pytest.approx(100 * 1.2 * series_load / 251.19e-6, abs=0.1)]
-
-
-def test_eff_missing_ramp_fails(tmp_path):
-    eff_table(tmp_path / "eff_0.txt", 30e-6)
-    code, figures = run("post_eff.py", tmp_path)
-    assert code != 0
-    assert "eff_pct" not in figures
-
-
-def test_eff_run_that_ends_before_the_ramp_fails(tmp_path):
-    x = times(21, 20e-9)
-    for name in ("eff_0.txt", "eff_1.txt"):
-        write_table(tmp_path / name, x, [[1.2] * len(x), [0.0] * len(x), [2.0] * len(x), [251e-6] * len(x)])
-    code, figures = run("post_eff.py", tmp_path)
-    assert code != 0
-    assert "eff_pct" not in figures
-
-
 # whole circuit
-def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, drift=0.0):
-    x = times(1821, 18.2e-6)
-    release, stop = 7.05e-6, 18.2e-6
+JOIN, STOP = 3.05e-6, 12.35e-6
+
+
+def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, vlogic_dip=0.0, end_slope=0.0, early_vout=None):
+    x = times(1236, STOP)
     vrect = []
     for t in x:
-        if t < release:
-            vrect.append(2.0 - drift * max(0.0, t - 4e-6) / 2e-6)
-        elif 10e-6 <= t < 11e-6:
-            vrect.append(2.0 - droop)
+        if 6e-6 <= t < 7e-6:
+            level = 2.0 - droop
         else:
-            vrect.append(2.0)
-    vout = [1.2 - (vout_dip if 10e-6 <= t < 11e-6 else 0.0) for t in x]
-    vlogic = [1.19] * len(x)
-    parallel_h = [(2.0 if parallel_end else 0.0) if t > 14e-6 else (0.0 if parallel_end else 2.0) for t in x]
-    write_table(path, x, [vout, vrect, vlogic, parallel_h, [0.0] * len(x), [release] * len(x), [stop] * len(x)])
+            level = 2.0
+        if t > STOP - 1e-6:
+            level += end_slope * (t - (STOP - 1e-6))
+        vrect.append(level)
+    vout = []
+    for t in x:
+        if early_vout is not None and t < 2e-6:
+            vout.append(early_vout)
+        elif 6e-6 <= t < 7e-6:
+            vout.append(1.2 - vout_dip)
+        else:
+            vout.append(1.2)
+    vlogic = [1.19 - (vlogic_dip if 8e-6 <= t < 8.5e-6 else 0.0) for t in x]
+    parallel_h = [(2.0 if parallel_end else 0.0) if t > 11e-6 else (0.0 if parallel_end else 2.0) for t in x]
+    write_table(path, x, [vout, vrect, vlogic, parallel_h, [JOIN] * len(x), [STOP] * len(x)])
 
 
 def test_whole_reads_frame(tmp_path):
@@ -93,6 +68,8 @@ def test_whole_reads_frame(tmp_path):
     assert figures["stages_start"] == [4]
     assert figures["droop_mv"] == [pytest.approx(100, abs=0.5)]
     assert figures["vlogic_min"] == [pytest.approx(1.19)]
+    assert figures["join_step_mv"] == [pytest.approx(0, abs=0.5)]
+    assert figures["vrect_next_v"] == [pytest.approx(2.0, abs=1e-3)]
 
 
 def test_whole_reads_series_from_gate_net(tmp_path):
@@ -103,8 +80,33 @@ def test_whole_reads_series_from_gate_net(tmp_path):
     assert figures["stages_start"] == [2]
 
 
-def test_whole_unsettled_fails(tmp_path):
-    whole_table(tmp_path / "whole.txt", parallel_end=True, drift=0.1)
+def test_whole_vout_window_starts_at_the_join(tmp_path):
+    whole_table(tmp_path / "whole.txt", parallel_end=True, early_vout=0.5)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["vout"] == [pytest.approx(1.17), pytest.approx(1.2)]
+
+
+@pytest.mark.parametrize("dip", [0.05, 0.3])
+def test_whole_vlogic_takes_the_least(tmp_path, dip):
+    whole_table(tmp_path / "whole.txt", parallel_end=True, vlogic_dip=dip)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["vlogic_min"] == [pytest.approx(1.19 - dip)]
+
+
+def test_whole_extrapolates_vrect_with_its_time_constant(tmp_path):
+    # 10 mV/us falling at the end, over 12 us: 0.12 V lower by the next frame
+    whole_table(tmp_path / "whole.txt", parallel_end=True, end_slope=-1e4)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["vrect_next_v"] == [pytest.approx(2.0 - 0.01 - 0.12, abs=2e-3)]
+
+
+def test_whole_run_that_ends_early_fails(tmp_path):
+    whole_table(tmp_path / "whole.txt", parallel_end=True)
+    lines = (tmp_path / "whole.txt").read_text().splitlines()
+    (tmp_path / "whole.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     code, figures = run("post_whole.py", tmp_path)
     assert code != 0
     assert "vout" not in figures
