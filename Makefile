@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test check
+.PHONY: all venv gmid sim test check readme
 
 include mk/rtl.mk
 
@@ -40,3 +40,8 @@ check: test
 	echo "check: open items in signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# README tables from the sign-off run left in build/signoff; RUN names that run
+readme: venv
+	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect
+	$(PYTHON) scripts/cpu_table.py --run "$(RUN)" jamrect

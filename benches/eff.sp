@@ -13,7 +13,7 @@ rant src ant 50
 xmn ant rfin 0 mn
 
 * macro, frames stopped, halves apart
-xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
+xdut rfin vout vrect 0 vref ibias trim0 trim1 vlogic reset_n
 + parallel hold_a hold_b strobe guard_on ldo_off decision abort ready jamrect
 
 * controller outputs as under FORCE
@@ -22,6 +22,7 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 .include benches/lib/forced.sp
 
 .include benches/lib/system.sp
+.include benches/lib/trim.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
 .options method=trap reltol=1e-3 xtrtol=7

@@ -3,6 +3,7 @@ jamrect whole circuit with its controller
 .include cells/ldo.sp
 .include cells/jamrect.sp
 .include benches/lib/system.sp
+.include benches/lib/trim.sp
 .include benches/lib/controller.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
@@ -30,7 +31,7 @@ vant src 0 dc 0 sin(0 {vpk} 868meg)
 rant src ant 50
 xmn ant rfin 0 mn
 
-xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
+xdut rfin vout vrect 0 vref ibias trim0 trim1 vlogic reset_n
 + parallel hold_a hold_b strobe guard_on ldo_off decision abort ready jamrect
 
 * buffer and a load that draws nothing at 0 V

@@ -150,9 +150,22 @@ A thin-oxide series link (an lv PMOS and NMOS with a thick-oxide keeper divider)
 Efficiency bench
 ----------------
 
-The eff run of the sign-off run on commit 6fd75cb stopped after its second ramp, because ngspice read the file name eff_$config.txt as the variable config.txt. The name is now built in a variable first. The bench has not been rerun since.
+The eff run of the sign-off run on commit 6fd75cb stopped after its second ramp, because ngspice read the file name eff_$config.txt as the variable config.txt. The name is now built in a variable first.
+
+The ramp itself measured a transient and not what a configuration carries. VOUT started above the band with no load to bring it down, and the 21 uA/us ramp pulled VRECT down faster than it could follow, so the bench read 11.6 % in 4 stages and 10.6 % in 2 stages at -6 dBm and tt. A staircase of fixed current loads, 2 us each, was tried next (eff, tt). VRECT still moved by 0.3 V within a step, because a current load leaves VRECT on the rectifier's own slow time constant, and a stop on the first step out of regulation ended the second configuration's run at once. The bench now holds VOUT at 1.18 V, just below the regulated output, with a source acting as the load. The error amplifier saturates, the pass device is fully on, and VRECT sits a dropout above VOUT, so the load current settles within 1 us. Over the last 0.5 us of each 2 us run it moves by under 0.1 %. The rectifier is close to a current source here (37 uA in 4 stages and 63 uA in 2 stages at VRECT of 1.3 and 1.4 V in a core hand deck, tt), so the power in regulation is near its most at the top of the band.
 
 Whole bench timing
 ------------------
 
-The first whole runs ended at 18.2 us, before the frame's decision. After the release of FORCE the controller needs three edges to join, the guard then reports ready, and three more edges start the frame, so at tt the series trial starts at 15.1 us and the decision falls at 20.1 us. The run now ends at 21.7 us (plot of the sign-off run at -12 dBm).
+The first whole runs ended at 18.2 us, before the frame's decision. After the release of FORCE the controller needs three edges to join, the guard then reports ready, and three more edges start the frame, so at tt the series trial started at 15.1 us and the decision fell at 20.1 us. Those runs then ended at 21.7 us.
+
+That bench held both halves at VRECT through ideal switches until release, which no macro node may have. The bench now starts VRECT and both halves from initial conditions at the settled level of the starting configuration, and the halves join through their own switches when the controller leaves reset. FORCE is used only where a run must start in 2 stages, and only until the controller has taken it. A run is 12.35 us, or 15.35 us with FORCE, against 21.7 us before.
+
+A first run of that bench with VOUT also set by an initial condition rose to 1.77 V within 0.2 us (whole, tt, -10 dBm, 10 uA), because the LDO's nodes started far from the state that regulates. The oscillation between the overshoot pull-up and the main loop then kept VOUT between 1.10 and 1.27 V. VOUT and the LDO now start from node sets, and the same run stays within 1.188 to 1.205 V from the join to the end.
+
+Control overhead
+----------------
+
+The overhead bench with the controller's kit-cell netlist wired to the macro stopped with "timestep too small" when the reset was released, each time naming a section well diode that held a steady voltage. The same netlist alone, with its own 1.2 V supply, stopped at clock edges with KLU, with a 1e-3 relative tolerance and with the trapezoidal method. Two changes made it run. The netlist generator now adds a wire load to every net (1 fF and 0.5 fF for each pin), and the logic deck uses a charge tolerance of 1e-16 without KLU. The macro and the logic are simulated in two decks, and the overhead is the sum of the macro's current from VRECT over one frame and the logic's. The logic runs its first frame and one idle cycle, and the 58 idle cycles that follow repeat that one, so its frame average takes 13 us of simulation in place of 64.
+
+With wire loads the logic draws about 1.46 uA at tt over a frame (hand run of the logic deck), against 0.84 uA without them and 0.5 uA in the plan's budget.

@@ -40,10 +40,11 @@ def section(tables, run):
     return "\n".join(parts)
 
 
-def replace_section(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise TableError("the README needs exactly one pair of result markers")
-    return text[: text.index(BEGIN)] + block + text[text.index(END) + len(END):]
+def replace_section(text, block, begin=BEGIN, end=END):
+    """The text with the block in place of everything from the begin marker to the end marker."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"the README needs exactly one pair of markers {begin} ... {end}")
+    return text[: text.index(begin)] + block + text[text.index(end) + len(end):]
 
 
 def main():
