@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all venv gmid sim test check
 
 include mk/rtl.mk
+include mk/layout.mk
 
 all: venv rtl
 
