@@ -1,6 +1,6 @@
 """rect_core layout"""
 import argparse
-import math
+import json
 from pathlib import Path
 
 import gdstk
@@ -25,6 +25,11 @@ STAGES = [
     {"input": "b_mid", "pump": "b_pump2", "output": "vrect"},
     {"input": "a_mid", "pump": "a_pump2", "output": "a_out"},
 ]
+
+
+# nets of the extracted netlist, by the names used here
+FLAT = {"a_pump1": "xa_pump1", "a_pump2": "xa_pump2", "a_mid": "xa_mid",
+        "b_pump1": "xb_pump1", "b_pump2": "xb_pump2", "b_mid": "xb_mid"}
 
 
 def snap(value):
@@ -183,6 +188,7 @@ def build(devices):
     switch_b, pins_b = switch_unit(devices, "switch_b", 4, 5.0, "n", ["right"])
     switch_c, pins_c = switch_unit(devices, "switch_c", 8, 5.0, "p", ["right"])
     cells = [top, diode, couple, store, small, switch_a, switch_b, switch_c]
+    wells = []
 
     # capacitor arrays with a dummy at each end
     centers = [PITCH * k + PITCH / 2 for k in range(-1, 5)]
@@ -225,6 +231,7 @@ def build(devices):
         pump_x, output_x = x0 + 9.0, x0 + 25.0
         top.add(gdstk.Reference(diode, (pump_x, DIODE_Y)))
         top.add(gdstk.Reference(diode, (output_x, DIODE_Y + 4.76), x_reflection=True))
+        wells += [(stage["pump"], diode), (stage["output"], diode)]
         bar_y = DIODE_Y + 5.33
         rect(top, METALS[1], pump_x + 0.07, bar_y - 0.13, output_x + 3.94, bar_y + 0.13)
         stack(top, x0 + 18.0, bar_y, 2, 5)
@@ -246,6 +253,8 @@ def build(devices):
     ]
     for unit, pins, x, gate, drain, source, pads in switches:
         top.add(gdstk.Reference(unit, (x, SWITCH_Y)))
+        if unit is not switch_b:
+            wells.append((source, unit))
         for pin, net, pad in zip(("gate", "drain", "source"), (gate, drain, source), pads):
             bar = pins[pin]
             y = SWITCH_Y + (bar[1] + bar[3]) / 2
@@ -262,7 +271,12 @@ def build(devices):
 
     library = gdstk.Library("rect_core", unit=1e-6, precision=1e-9)
     library.add(*cells)
-    return library
+    return library, [well_size(FLAT.get(net, net), cell) for net, cell in wells]
+
+
+def well_size(net, cell):
+    (x0, y0), (x1, y1) = gdstk.Cell("well").add(*cell.get_polygons(layer=NWELL[0], datatype=NWELL[1])).bounding_box()
+    return {"net": net, "width": round(x1 - x0, 3), "height": round(y1 - y0, 3)}
 
 
 def main():
@@ -271,9 +285,10 @@ def main():
     parser.add_argument("--out", default="build/layout/rect_core.gds", type=Path)
     arguments = parser.parse_args()
 
-    library = build(arguments.devices)
+    library, wells = build(arguments.devices)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(arguments.out))
+    arguments.out.with_suffix(".wells.json").write_text(json.dumps(wells, indent=1) + "\n")
     (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
     print(f"rect_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {arguments.out}")
 
