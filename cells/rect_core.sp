@@ -11,5 +11,5 @@ XMB b_in parallel_h vss vss sg13_hv_nmos w=20u l=0.45u ng=4         ; 200 ohm at
 XMC a_out series_h vrect vrect sg13_hv_pmos w=40u l=0.45u ng=8      ; full VRECT of drive in parallel
 
 * input capacitance for a low-loss match without an on-chip inductor
-XCM vss rf cap_cmim w=8.2u l=8.2u                                   ; 0.1 pF, RFIN near 0.38 pF; bottom plate on rf
+XCM vss rf cap_cmim w=3u l=3u                                       ; 15 fF, the drawn rf wiring and the well junctions supply the rest of the match
 .ends rect_core

@@ -9,7 +9,7 @@ DEVICES = {
     "switch_c": ("pmosHV", {"w": "40u", "l": "0.45u", "ng": "8"}),
     "couple": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "store": ("cmim", {"w": "25.8u", "l": "25.8u"}),
-    "input": ("cmim", {"w": "8.2u", "l": "8.2u"}),
+    "input": ("cmim", {"w": "3u", "l": "3u"}),
 }
 
 folder = os.environ.get("DEVICE_DIR", "build/layout/devices")

@@ -216,9 +216,9 @@ def build(devices):
     x_small = 4 * PITCH + 39.85 + 0.6 + 1.0
     y_small = COUPLING_Y + 14.0
     top.add(gdstk.Reference(small, (snap(x_small + 0.6), snap(y_small))))
-    rect(top, METALS[4], 4 * PITCH + 39.0, y_small - 0.6, x_small + 1.0, y_small + 8.8)
-    rect(top, METALS[5], 222.0, STORAGE_Y + 10.9, 226.0, y_small + 6.0)
-    rect(top, METALS[5], x_small + 4.0, y_small + 2.0, 226.0, y_small + 6.0)
+    rect(top, METALS[4], 4 * PITCH + 39.0, y_small - 0.6, x_small + 1.0, y_small + 3.6)
+    rect(top, METALS[5], 222.0, STORAGE_Y + 10.9, 226.0, y_small + 2.4)
+    rect(top, METALS[5], x_small + 1.5, y_small + 0.6, 226.0, y_small + 2.4)
 
     # bus tracks
     for net in TRACKS:
