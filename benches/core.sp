@@ -1,5 +1,6 @@
 * rect_core at one available power, both configurations
 .include cells/rect_core.sp
+.include cells/mn.sp
 
 .param vpk={sqrt(8*50*1e-3*pow(10,pav/10))}
 .param rload=24k cload=80p
