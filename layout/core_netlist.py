@@ -65,7 +65,7 @@ def build(magic_text, wells, substrate="vss"):
     if not devices:
         raise ValueError("the extracted netlist holds no MOS device")
 
-    # check each well against the body of a drawn device
+    # check each well against a device body
     bodies = {line.split()[4] for line in devices if "_pmos" in line}
     junctions = []
     for n, well in enumerate(wells):

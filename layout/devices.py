@@ -1,4 +1,4 @@
-# Kit device cells for rect_core
+"""rect_core device cells"""
 import os
 import pya
 

@@ -91,13 +91,13 @@ def diode_unit(path):
     strips = [0.07 + 0.53 * i for i in range(9)]
     fingers = [0.34 + 0.53 * j for j in range(8)]
 
-    # gate bar and its contacts
+    # draw the gate bar and its contacts
     rect(cell, GATPOLY, fingers[0] - 0.08, 5.1, fingers[-1] + 0.23, 5.54)
     for x in fingers:
         rect(cell, CONT, x - 0.005, 5.25, x + 0.155, 5.41)
     rect(cell, PSD, -0.18, 5.0, 4.72, 5.64)
 
-    # source strips up to the gate bar, drain strips down to their own
+    # join sources to the gate bar, drains to their own
     for i, x in enumerate(strips):
         if i % 2 == 0:
             rect(cell, METALS[0], x, 5.0, x + 0.16, 5.45)
@@ -108,7 +108,7 @@ def diode_unit(path):
     via_row(cell, 0.07, 5.25, 5.21, 5.45)
     via_row(cell, strips[1], strips[7] + 0.16, -0.69, -0.45)
 
-    # well tie beside the device
+    # tie the well beside the device
     rect(cell, ACTIV, 4.95, 0.0, 5.35, 5.0)
     contacts(cell, 5.07, 0.08, 5.23, 4.92)
     rect(cell, METALS[0], 5.05, 0.03, 5.25, 5.45)
@@ -125,13 +125,13 @@ def switch_unit(path, name, fingers, height, kind, ties):
     width = strips[-1] + 0.23
     middle = height / 2
 
-    # gate bar
+    # draw the gate bar
     rect(cell, GATPOLY, polys[0] - 0.1, height + 0.1, polys[-1] + 0.55, height + 0.54)
     for x in polys:
         rect(cell, CONT, x + 0.145, height + 0.25, x + 0.305, height + 0.41)
     rect(cell, METALS[0], strips[0], height + 0.21, strips[-1] + 0.16, height + 0.45)
 
-    # drain strips to the bottom bar, source strips up to Metal2
+    # join drains below, sources on Metal2
     for i, x in enumerate(strips):
         if i % 2:
             rect(cell, METALS[0], x, -0.45, x + 0.16, 0.0)
@@ -141,7 +141,7 @@ def switch_unit(path, name, fingers, height, kind, ties):
     rect(cell, METALS[0], strips[1], -0.69, strips[-2] + 0.16, -0.45)
     rect(cell, METALS[1], strips[0] - 0.1, middle - 0.2, strips[-1] + 0.26, middle + 0.2)
 
-    # body ties on the source bar
+    # tie the body to the source bar
     sides = {"left": -0.71, "right": width + 0.38}
     for side in ties:
         left = sides[side]
@@ -190,12 +190,12 @@ def build(devices):
     cells = [top, diode, couple, store, small, switch_a, switch_b, switch_c]
     wells = []
 
-    # capacitor arrays with a dummy at each end
+    # place both capacitor arrays, dummies at the ends
     centers = [PITCH * k + PITCH / 2 for k in range(-1, 5)]
     capacitor_row(top, couple, centers, COUPLING_Y, 36.5)
     capacitor_row(top, store, centers, STORAGE_Y, 25.8)
 
-    # rf on the coupling top plates, dummies shorted to rf
+    # join rf plates, short the dummies
     middle = COUPLING_Y + 18.25
     rect(top, METALS[5], centers[0] - 18.0, middle - 2.0, centers[-1] + 18.0, middle + 2.0)
     for x in (0.0, 4 * PITCH):
@@ -203,7 +203,7 @@ def build(devices):
         side = -1 if x == 0.0 else 1
         rect(top, METALS[4], min(x, x + side * 2.2), middle - 1.0, max(x, x + side * 2.2), middle + 1.0)
 
-    # vss on the storage top plates, dummies shorted to vss
+    # join vss plates, short the dummies
     middle = STORAGE_Y + 12.9
     rect(top, METALS[5], centers[0] - 12.5, middle - 2.0, 226.0, middle + 2.0)
     for x in (0.0, 4 * PITCH):
@@ -212,7 +212,7 @@ def build(devices):
         rect(top, METALS[4], min(x, x + side * 7.6), middle - 1.0, max(x, x + side * 7.6), middle + 1.0)
         drop(top, x, middle, "vss")
 
-    # input capacitor beside the rf dummy, top plate to vss by a riser on the right
+    # place the input capacitor
     x_small = 4 * PITCH + 39.85 + 0.6 + 1.0
     y_small = COUPLING_Y + 14.0
     top.add(gdstk.Reference(small, (snap(x_small + 0.6), snap(y_small))))
@@ -220,12 +220,13 @@ def build(devices):
     rect(top, METALS[5], 222.0, STORAGE_Y + 10.9, 226.0, y_small + 2.4)
     rect(top, METALS[5], x_small + 1.5, y_small + 0.6, 226.0, y_small + 2.4)
 
-    # bus tracks
+    # draw the bus tracks
     for net in TRACKS:
         y = track_y(net)
         rect(top, METALS[2], TRACK_X[0], y - TRACK_WIDTH / 2, TRACK_X[1], y + TRACK_WIDTH / 2)
 
-    # stage units: pump diode upright, output diode mirrored so both pump bars meet
+    # place stage units
+    # The output diode is mirrored, so its drain bar meets the pump diode's gate bar on one Metal2 wire.
     for k, stage in enumerate(STAGES):
         x0 = PITCH * k
         pump_x, output_x = x0 + 9.0, x0 + 25.0
@@ -245,7 +246,7 @@ def build(devices):
         if stage["output"] in TRACKS:
             drop(top, output_x + 2.6, low_y, stage["output"])
 
-    # switches: (cell, pins, origin x, gate net, drain net, source net, pad x for gate, drain, source)
+    # place switches and drop their pins
     switches = [
         (switch_a, pins_a, 56.0, "parallel_h", "b_in", "a_out", (4.0, 8.0, 18.0)),
         (switch_b, pins_b, 100.0, "parallel_h", "b_in", "vss", (0.6, 2.2, 4.2)),
@@ -263,7 +264,7 @@ def build(devices):
             stack(top, x + pad, y, bottom, 4, first=first)
             drop(top, x + pad, y, net)
 
-    # port labels
+    # label the ports
     ports = [("rf", 5, 0.0, COUPLING_Y + 18.25)]
     ports += [(net, 2, TRACK_X[0] + 0.5, track_y(net)) for net in ("vss", "vrect", "parallel_h", "series_h")]
     for text, level, x, y in ports:
