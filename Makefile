@@ -1,6 +1,7 @@
 # jamrect build and checks
 
 PYTHON := build/venv/bin/python
+.DEFAULT_GOAL := all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv gmid sim test check readme
@@ -8,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/rtl.mk
 include mk/layout.mk
 
-all: venv rtl
+all: venv rtl core-netlist
 
 # python environment
 venv: build/venv/.done
