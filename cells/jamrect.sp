@@ -4,14 +4,14 @@
 
 * rectifier and reservoir
 xcore rfin vrect vss parallel_h series_h rect_core
-xreservoir vrect half_a half_b vss hold_a_h hold_b_h reservoir
+xreservoir vrect half_a half_b vss hold_a_h hold_b_h ibias reservoir
 xguard vrect half_a half_b vss guard_en_h abort_h ready_h guard
 xclamp vrect vss vref ibias_clamp parallel_h clamp
 
 * bias split, one 100 nA copy of IBIAS into each block
-xmb_in ibias ibias vss vss sg13_lv_nmos w=1u l=4u ; IBIAS diode, weak inversion at 100 nA
-xmb_ldo bias_ldo ibias vss vss sg13_lv_nmos w=1u l=4u ; repeated unit, copies match
-xmb_clamp bias_clamp ibias vss vss sg13_lv_nmos w=1u l=4u
+xmb_in ibias ibias vss vss sg13_hv_nmos w=1u l=4u ; IBIAS diode, thick oxide like every copy
+xmb_ldo bias_ldo ibias vss vss sg13_hv_nmos w=1u l=4u ; repeated unit, drain reaches VRECT
+xmb_clamp bias_clamp ibias vss vss sg13_hv_nmos w=1u l=4u
 xmp_ldo_d bias_ldo bias_ldo vrect vrect sg13_hv_pmos w=1u l=4u ; thick oxide, VRECT reaches 2.5 V
 xmp_ldo ibias_ldo bias_ldo vrect vrect sg13_hv_pmos w=1u l=4u
 xmp_clamp_d bias_clamp bias_clamp vrect vrect sg13_hv_pmos w=1u l=4u
@@ -25,7 +25,8 @@ xsupervisor vout vlogic vss reset_n supervisor
 xcomp vss half_a half_b strobe_h decision_h strongarm
 
 * controls up to the VRECT domain
-xup_parallel vlogic vrect vss parallel parallel_h level_up
+xup_parallel vlogic vrect vss parallel pick_h level_up
+xup_reset vlogic vrect vss reset_n running_h level_up
 xup_join_a vlogic vrect vss join_a join_a_h level_up
 xup_join_b vlogic vrect vss join_b join_b_h level_up
 xup_strobe vlogic vrect vss strobe strobe_h level_up
@@ -44,16 +45,63 @@ xn_join_a join_a hold_a vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum, drives on
 xp_join_a join_a hold_a vlogic vlogic sg13_lv_pmos w=0.6u l=0.13u ; twice the n width for hole mobility
 xn_join_b join_b hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp_join_b join_b hold_b vlogic vlogic sg13_lv_pmos w=0.6u l=0.13u
-xn_series series_h parallel_h vss vss sg13_hv_nmos w=0.6u l=0.45u ; thick oxide, VRECT reaches 2.5 V
-xp_series series_h parallel_h vrect vrect sg13_hv_pmos w=1.2u l=0.4u
 xn_hold_a hold_a_h join_a_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xp_hold_a hold_a_h join_a_h vrect vrect sg13_hv_pmos w=1.2u l=0.4u
 xn_hold_b hold_b_h join_b_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xp_hold_b hold_b_h join_b_h vrect vrect sg13_hv_pmos w=1.2u l=0.4u
+
+* configuration, in priority order: start-up, sag latch, controller, FORCE
+* The rectifier runs in 2 stages whenever the logic is in reset, which also covers
+* VLOGIC absent because the reset shifter rests low. MA has only a_out as gate drive,
+* so 4 stages below about 1.5 V give less than 2 stages at -10 dBm, and at ss_cold
+* they stall VRECT near 0.6 V from a cold start.
+xn_reset resetting_h running_h vss vss sg13_hv_nmos w=0.3u l=0.45u ; one gate load
+xp_reset resetting_h running_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
+
+* sag latch acts only while the holds are not both high, which is FORCE once out of reset
+xn_free_a free_h hold_a_h free_s vss sg13_hv_nmos w=0.6u l=0.45u ; two in series
+xn_free_b free_s hold_b_h vss vss sg13_hv_nmos w=0.6u l=0.45u
+xp_free_a free_h hold_a_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
+xp_free_b free_h hold_b_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
+
+* series_h is low for 2 stages: pick, or reset, or the sag latch while free
+xn_cfg_pick series_h pick_h vss vss sg13_hv_nmos w=0.6u l=0.45u
+xn_cfg_reset series_h resetting_h vss vss sg13_hv_nmos w=0.6u l=0.45u
+xn_cfg_sag series_h sag cfg_s vss sg13_hv_nmos w=1.2u l=0.45u ; two in series, twice as wide
+xn_cfg_free cfg_s free_h vss vss sg13_hv_nmos w=1.2u l=0.45u
+xp_cfg_pick series_h pick_h cfg_p1 vrect sg13_hv_pmos w=2.4u l=0.4u ; three in series, drives MC and the clamp select
+xp_cfg_reset cfg_p1 resetting_h cfg_p2 vrect sg13_hv_pmos w=2.4u l=0.4u
+xp_cfg_sag cfg_p2 sag vrect vrect sg13_hv_pmos w=2.4u l=0.4u
+xp_cfg_free cfg_p2 free_h vrect vrect sg13_hv_pmos w=2.4u l=0.4u
+
+* parallel_h drives the 400 um gate of MA
+xn_parallel parallel_h series_h vss vss sg13_hv_nmos w=1u l=0.45u
+xp_parallel parallel_h series_h vrect vrect sg13_hv_pmos w=2u l=0.4u
+
+* sag latch, set when VRECT falls more than a threshold below its last peak
+* The peak is kept on crest, which follows VRECT up through a diode and is drained
+* through the set device while the latch is cleared, so every clear rearms it.
+xm_crest crest crest vrect crest sg13_hv_pmos w=0.3u l=0.45u ; diode with its well on crest, which follows VRECT up
+xc_crest crest vss cap_cmim w=12u l=12u ; 0.2 pF, holds the peak for tens of microseconds
+xm_fall sag vrect crest crest sg13_hv_pmos w=1u l=0.45u ; conducts once VRECT is a threshold below crest
+xm_sag_p sag sag_n vrect vrect sg13_hv_pmos w=0.3u l=2u ; weak latch, the fall device overrides it
+xm_sag_n sag sag_n vss vss sg13_hv_nmos w=0.3u l=2u
+xm_sagn_p sag_n sag vrect vrect sg13_hv_pmos w=0.3u l=2u
+xm_sagn_n sag_n sag vss vss sg13_hv_nmos w=0.3u l=2u
+xc_sag_n sag_n vrect cap_cmim w=5u l=5u ; 37 fF, powers up clear
+
+* clear at the start of every frame (series trial: half B held, half A joined) and on abort
+xm_clr_b sag hold_b_h clr_s vss sg13_hv_nmos w=0.6u l=0.45u
+xm_clr_a clr_s join_a_h vss vss sg13_hv_nmos w=0.6u l=0.45u
+xm_clr_abort sag abort_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 
 * wire load estimates
 Cwire_vrect vrect vss 200f
 Cwire_half_a half_a vss 100f
 Cwire_half_b half_b vss 100f
 Cwire_vout vout vss 100f
+Cwire_series_h series_h vss 5f
+Cwire_parallel_h parallel_h vss 10f
+Cwire_sag sag vss 2f
+Cwire_crest crest vss 2f
 .ends jamrect

@@ -1,5 +1,5 @@
 * jamrect split reservoir
-.subckt reservoir vrect half_a half_b vss hold_a_h hold_b_h
+.subckt reservoir vrect half_a half_b vss hold_a_h hold_b_h ibias
 
 * halves, 30 pF each
 XCA half_a vss cap_cmim w=141.4u l=141.4u
@@ -22,17 +22,26 @@ XIBP hold_b_n hold_b_h vmax vmax sg13_hv_pmos w=0.3u l=0.45u
 XIBN hold_b_n hold_b_h vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * gate of SA: fast release to vmax, slow pull-down against a weak pull-up
+* While the half is more than a threshold below VRECT, as in the first join, the weak
+* pull-up acts and XGAF lifts the copy's drain, so the detector alone meters the join.
+* In a frame the half is near VRECT, both are off, and the IBIAS copy sets the ramp.
 XGAR gate_a hold_a_n vmax vmax sg13_hv_pmos w=0.6u l=0.45u
-XGAW gate_a vss vrect vmax sg13_hv_pmos w=0.3u l=50u             ; lets the gate rise again while VRECT sags
+XGAW gate_a half_a vrect vmax sg13_hv_pmos w=0.3u l=50u          ; lets the gate rise again while VRECT sags
 XGAD gate_a detect pull_a vss sg13_hv_nmos w=0.6u l=4u          ; 2x the detector current, a ramp of about 1 us
 XGAE pull_a hold_a_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XGAI gate_a hold_a_n sink_a vss sg13_hv_nmos w=0.3u l=0.45u
+XGAB sink_a ibias vss vss sg13_hv_nmos w=1u l=4u                ; IBIAS copy, 100 nA
+XGAF sink_a half_a vrect vmax sg13_hv_pmos w=0.3u l=0.45u       ; swamps the copy while the half is a threshold below VRECT
 XCGA gate_a vrect cap_cmim w=11.5u l=11.5u                       ; 0.2 pF to VRECT, keeps SA off while VRECT rises from 0
 
 * gate of SB
 XGBR gate_b hold_b_n vmax vmax sg13_hv_pmos w=0.6u l=0.45u
-XGBW gate_b vss vrect vmax sg13_hv_pmos w=0.3u l=50u
+XGBW gate_b half_b vrect vmax sg13_hv_pmos w=0.3u l=50u
 XGBD gate_b detect pull_b vss sg13_hv_nmos w=0.6u l=4u
 XGBE pull_b hold_b_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XGBI gate_b hold_b_n sink_b vss sg13_hv_nmos w=0.3u l=0.45u
+XGBB sink_b ibias vss vss sg13_hv_nmos w=1u l=4u
+XGBF sink_b half_b vrect vmax sg13_hv_pmos w=0.3u l=0.45u
 XCGB gate_b vrect cap_cmim w=11.5u l=11.5u
 
 * switches, wells on vmax
@@ -47,4 +56,6 @@ XWH half_max half_max vss isolbox w=4u l=6u
 Cwire_vmax vmax vss 20f
 Cwire_half_max half_max vss 5f
 Cwire_detect detect vss 2f
+Cwire_sink_a sink_a vss 1f
+Cwire_sink_b sink_b vss 1f
 .ends reservoir

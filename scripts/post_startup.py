@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cold-start time: VOUT within 5 % of its target to the end of the run."""
+"""Cold start and brown-out: time until VOUT is within 5 % of its target to the end of the run."""
 import sys
 from pathlib import Path
 
@@ -8,18 +8,54 @@ import measure  # noqa: E402
 
 TARGET = 1.2
 TOLERANCE = 0.05
+SYSTEM_ON = 1.0
+
+
+def cold_start(path):
+    table = measure.read_table(path, ["vout", "vrect", "vlogic"])
+    settled = measure.settle_time(table["x"], table["vout"], TARGET, TOLERANCE)
+    measure.figure("vout_end", table["vout"][-1])
+    measure.figure("vout_peak", max(table["vout"]))
+    if settled is None:
+        raise measure.MeasureError(f"VOUT is {table['vout'][-1]:.4f} V at the end, outside 5 % of {TARGET} V")
+    measure.figure("t_settle_us", 1e6 * settled)
+
+
+def brownout(path):
+    table = measure.read_table(path, ["vout", "vrect", "vlogic", "rf_on"])
+    x, vout, rf_on = table["x"], table["vout"], table["rf_on"]
+
+    # find the RF's return after its absence
+    off = next((index for index, level in enumerate(rf_on) if level < 0.5), None)
+    if off is None:
+        raise measure.MeasureError("the RF is never absent")
+    back = next((index for index in range(off, len(x)) if rf_on[index] >= 0.5), None)
+    if back is None:
+        raise measure.MeasureError("the RF never returns")
+    returned = x[back]
+    print(f"post_startup: RF absent from {1e6 * x[off]:.3f} us to {1e6 * returned:.3f} us", file=sys.stderr, flush=True)
+
+    # report the depth of the brown-out, then the recovery
+    lowest = min(vout[: back + 1])
+    measure.figure("vout_low", lowest)
+    measure.figure("vout_end", vout[-1])
+    if lowest >= SYSTEM_ON:
+        raise measure.MeasureError(f"VOUT fell only to {lowest:.4f} V, so the system never went down")
+    settled = measure.settle_time(x, vout, TARGET, TOLERANCE, start=returned)
+    if settled is None:
+        raise measure.MeasureError(f"VOUT is {vout[-1]:.4f} V at the end, outside 5 % of {TARGET} V")
+    measure.figure("t_recover_us", 1e6 * max(settled, 0.0))
 
 
 def main():
     folder = measure.run_folder()
-    print(f"post_startup: reading {folder / 'startup.txt'}", file=sys.stderr, flush=True)
-    table = measure.read_table(folder / "startup.txt", ["vout", "vrect", "vlogic"])
-    settled = measure.settle_time(table["x"], table["vout"], TARGET, TOLERANCE)
-    measure.figure("vout_end", table["vout"][-1])
-    if settled is None:
-        raise measure.MeasureError(f"VOUT is {table['vout'][-1]:.4f} V at the end, outside 5 % of {TARGET} V")
-    measure.figure("t_settle_us", 1e6 * settled)
-    measure.figure("vout_peak", max(table["vout"]))
+    for name, function in (("startup.txt", cold_start), ("brownout.txt", brownout)):
+        path = folder / name
+        if path.exists():
+            print(f"post_startup: reading {path}", file=sys.stderr, flush=True)
+            function(path)
+            return
+    raise measure.MeasureError(f"{folder} holds neither startup.txt nor brownout.txt")
 
 
 if __name__ == "__main__":

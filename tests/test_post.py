@@ -145,3 +145,71 @@ def test_startup_never_settled_fails(tmp_path):
     code, figures = run("post_startup.py", tmp_path)
     assert code != 0
     assert "t_settle_us" not in figures
+
+
+# brown-out
+def brownout_table(path, tau, low=0.8, absent=(2e-6, 6e-6)):
+    import math
+
+    x = times(1201, 12e-6)
+    vout, rf_on = [], []
+    for t in x:
+        if t < absent[0]:
+            vout.append(1.2)
+        elif t < absent[1]:
+            vout.append(1.2 - (1.2 - low) * (t - absent[0]) / (absent[1] - absent[0]))
+        else:
+            vout.append(1.2 - (1.2 - low) * math.exp(-(t - absent[1]) / tau))
+        rf_on.append(0.0 if absent[0] <= t < absent[1] else 1.0)
+    write_table(path, x, [vout, [2.0] * len(x), vout, rf_on])
+
+
+def test_brownout_recovery_time(tmp_path):
+    brownout_table(tmp_path / "brownout.txt", 1e-6)
+    code, figures = run("post_startup.py", tmp_path)
+    assert code == 0
+    # from 0.8 V to within 60 mV of 1.2 V: ln(0.4 / 0.06) time constants after the return
+    assert figures["t_recover_us"] == [pytest.approx(1.897, abs=0.02)]
+    assert figures["vout_low"] == [pytest.approx(0.8, abs=0.01)]
+
+
+def test_brownout_slower_recovery_takes_longer(tmp_path):
+    brownout_table(tmp_path / "brownout.txt", 2e-6)
+    code, figures = run("post_startup.py", tmp_path)
+    assert code == 0
+    assert figures["t_recover_us"] == [pytest.approx(3.794, abs=0.02)]
+
+
+def test_brownout_that_never_drops_the_system_fails(tmp_path):
+    brownout_table(tmp_path / "brownout.txt", 1e-6, low=1.1)
+    code, figures = run("post_startup.py", tmp_path)
+    assert code != 0
+    assert figures["vout_low"] == [pytest.approx(1.1, abs=0.01)]
+    assert "t_recover_us" not in figures
+
+
+def test_brownout_never_recovered_fails(tmp_path):
+    brownout_table(tmp_path / "brownout.txt", 20e-6)
+    code, figures = run("post_startup.py", tmp_path)
+    assert code != 0
+    assert "t_recover_us" not in figures
+
+
+def test_brownout_without_rf_return_fails(tmp_path):
+    brownout_table(tmp_path / "brownout.txt", 1e-6, absent=(2e-6, 13e-6))
+    code, figures = run("post_startup.py", tmp_path)
+    assert code != 0
+    assert "t_recover_us" not in figures
+
+
+def test_brownout_garbled_fails(tmp_path):
+    (tmp_path / "brownout.txt").write_text("0 1.2 0 2.0 0 1.2\n")
+    code, _ = run("post_startup.py", tmp_path)
+    assert code != 0
+
+
+def test_startup_prints_peak_before_failing(tmp_path):
+    startup_table(tmp_path / "startup.txt", 20e-6)
+    code, figures = run("post_startup.py", tmp_path)
+    assert code != 0
+    assert "vout_peak" in figures
