@@ -79,13 +79,17 @@ xn_parallel parallel_h series_h vss vss sg13_hv_nmos w=1u l=0.45u
 xp_parallel parallel_h series_h vrect vrect sg13_hv_pmos w=2u l=0.4u
 
 * sag latch, set when VRECT falls more than a threshold below its last peak
-* The peak is kept on crest, which follows VRECT up through a diode and is drained
-* through the set device while the latch is cleared, so every clear rearms it.
-xm_crest crest crest vrect crest sg13_hv_pmos w=0.3u l=0.45u ; diode with its well on crest, which follows VRECT up
+* The peak is kept on crest, which follows VRECT up through a diode. The fall device
+* only charges the small trip node, so the little charge on crest is enough, and trip
+* is emptied once the latch is set.
+xm_crest crest crest vrect crest sg13_hv_pmos w=1u l=0.45u ; diode with its well on crest, follows VRECT up within about 0.2 V
 xc_crest crest vss cap_cmim w=12u l=12u ; 0.2 pF, holds the peak for tens of microseconds
-xm_fall sag vrect crest crest sg13_hv_pmos w=1u l=0.45u ; conducts once VRECT is a threshold below crest
-xm_sag_p sag sag_n vrect vrect sg13_hv_pmos w=0.3u l=2u ; weak latch, the fall device overrides it
-xm_sag_n sag sag_n vss vss sg13_hv_nmos w=0.3u l=2u
+xm_fall trip vrect crest crest sg13_hv_pmos w=1u l=1u ; conducts once VRECT is about 0.8 V below crest
+xm_trip_leak trip vss vss vss sg13_hv_nmos w=2u l=0.45u ; off, its leakage outweighs that of xm_fall
+xm_trip_reset trip sag vss vss sg13_hv_nmos w=0.3u l=0.45u
+xm_set sag_n trip vss vss sg13_hv_nmos w=1u l=0.45u
+xm_sag_p sag sag_n vrect vrect sg13_hv_pmos w=0.3u l=2u ; weak latch, the fall and clear devices override it
+xm_sag_n sag sag_n vss vss sg13_hv_nmos w=0.3u l=4u
 xm_sagn_p sag_n sag vrect vrect sg13_hv_pmos w=0.3u l=2u
 xm_sagn_n sag_n sag vss vss sg13_hv_nmos w=0.3u l=2u
 xc_sag_n sag_n vrect cap_cmim w=5u l=5u ; 37 fF, powers up clear
@@ -104,4 +108,5 @@ Cwire_series_h series_h vss 5f
 Cwire_parallel_h parallel_h vss 10f
 Cwire_sag sag vss 2f
 Cwire_crest crest vss 2f
+Cwire_trip trip vss 1f
 .ends jamrect
