@@ -39,8 +39,8 @@ xdown_abort vlogic vrect vss abort_h abort level_down
 xdown_ready vlogic vrect vss ready_h ready level_down
 
 * invert the nets that rest high
-* A level shifter rests low while VLOGIC is absent, so the hold and series nets are shifted
-* as their complements and inverted on the VRECT side: they then rest in 4 stages, halves apart.
+* A level shifter rests low while VLOGIC is absent, so the holds are shifted as their
+* complements and inverted on the VRECT side, and they rest with the halves apart.
 xn_join_a join_a hold_a vss vss sg13_lv_nmos w=0.3u l=0.13u ; minimum, drives one shifter input
 xp_join_a join_a hold_a vlogic vlogic sg13_lv_pmos w=0.6u l=0.13u ; twice the n width for hole mobility
 xn_join_b join_b hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u

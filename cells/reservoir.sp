@@ -12,11 +12,7 @@ XMV1 vmax half_max vrect vmax sg13_hv_pmos w=1u l=0.45u
 XMV2 vmax vrect half_max vmax sg13_hv_pmos w=1u l=0.45u
 
 * join detector, a join draws current only while VRECT is above about 1.45 V
-* It is fed only while a half is more than a threshold below VRECT, so it draws
-* nothing once both halves are joined or within a frame.
-XDEA detect_top half_a vrect vmax sg13_hv_pmos w=1u l=0.45u
-XDEB detect_top half_b vrect vmax sg13_hv_pmos w=1u l=0.45u
-XDP detect_top detect detect vmax sg13_hv_pmos w=0.3u l=5u      ; length sets the join level, 1.45 V at tt
+XDP vrect detect detect vmax sg13_hv_pmos w=0.3u l=5u          ; length sets the join level, 1.45 V at tt
 XDM detect detect vss vss sg13_hv_nmos w=0.3u l=4u
 
 * hold inverters on vmax
@@ -60,7 +56,6 @@ XWH half_max half_max vss isolbox w=4u l=6u
 Cwire_vmax vmax vss 20f
 Cwire_half_max half_max vss 5f
 Cwire_detect detect vss 2f
-Cwire_detect_top detect_top vss 1f
 Cwire_sink_a sink_a vss 1f
 Cwire_sink_b sink_b vss 1f
 .ends reservoir
