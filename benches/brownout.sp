@@ -14,7 +14,7 @@ jamrect brown-out and recovery
 
 * RF absent long enough for VOUT to fall below 1.0 V, then back
 .param t_off=0.5u
-.param t_on=4u
+.param t_on=5u
 .param vrect_start=1.5
 
 * antenna and matching network, the carrier gated by a 10 ns envelope
@@ -44,7 +44,7 @@ rforce_par force_par 0 1k
 .save v(vout) v(vrect) v(vlogic) v(rf_on)
 
 .control
-tran 2n 10u 0 100p
+tran 2n 11u 0 100p
 linearize v(vout) v(vrect) v(vlogic) v(rf_on)
 wrdata brownout.txt v(vout) v(vrect) v(vlogic) v(rf_on)
 .endc
