@@ -84,7 +84,7 @@ xp_parallel parallel_h series_h vrect vrect sg13_hv_pmos w=2u l=0.4u
 * is emptied once the latch is set.
 xm_crest crest crest vrect crest sg13_hv_pmos w=1u l=0.45u ; diode with its well on crest, follows VRECT up within about 0.2 V
 xc_crest crest vss cap_cmim w=12u l=12u ; 0.2 pF, holds the peak for tens of microseconds
-xm_fall trip vrect crest crest sg13_hv_pmos w=1u l=1u ; conducts once VRECT is about 0.8 V below crest
+xm_fall trip vrect crest crest sg13_hv_pmos w=1u l=1u ; conducts once VRECT is 0.5 to 0.8 V below crest
 xm_trip_leak trip vss vss vss sg13_hv_nmos w=2u l=0.45u ; off, its leakage outweighs that of xm_fall
 xm_trip_reset trip sag vss vss sg13_hv_nmos w=0.3u l=0.45u
 xm_set sag_n trip vss vss sg13_hv_nmos w=1u l=0.45u
