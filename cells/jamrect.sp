@@ -52,11 +52,17 @@ xp_hold_b hold_b_h join_b_h vrect vrect sg13_hv_pmos w=1.2u l=0.4u
 
 * configuration, in priority order: start-up, sag latch, controller, FORCE
 * The rectifier runs in 2 stages whenever the logic is in reset, which also covers
-* VLOGIC absent because the reset shifter rests low. MA has only a_out as gate drive,
+* VLOGIC absent because the reset shifter rests low, and whenever IBIAS is absent. MA has only a_out as gate drive,
 * so 4 stages below about 1.5 V give less than 2 stages at -10 dBm, and at ss_cold
 * they stall VRECT near 0.6 V from a cold start.
 xn_reset resetting_h running_h vss vss sg13_hv_nmos w=0.3u l=0.45u ; one gate load
 xp_reset resetting_h running_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
+
+* The system's own reset is not a pin, but IBIAS goes with it, so its absence
+* also selects 2 stages. This covers a brown-out in which VOUT falls below 1.0 V
+* while VLOGIC stays above the supervisor's falling trip.
+xm_nobias_up nobias_h vss vrect vrect sg13_hv_pmos w=0.3u l=400u ; 10 to 50 nA over 1.45 to 2.5 V, under the copy
+xm_nobias_dn nobias_h ibias vss vss sg13_hv_nmos w=1u l=4u ; IBIAS copy, 100 nA
 
 * sag latch acts only while the holds are not both high, which is FORCE once out of reset
 xn_free_a free_h hold_a_h free_s vss sg13_hv_nmos w=0.6u l=0.45u ; two in series
@@ -64,15 +70,17 @@ xn_free_b free_s hold_b_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xp_free_a free_h hold_a_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
 xp_free_b free_h hold_b_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
 
-* series_h is low for 2 stages: pick, or reset, or the sag latch while free
+* series_h is low for 2 stages: pick, reset, no IBIAS, or the sag latch while free
 xn_cfg_pick series_h pick_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xn_cfg_reset series_h resetting_h vss vss sg13_hv_nmos w=0.6u l=0.45u
+xn_cfg_nobias series_h nobias_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xn_cfg_sag series_h sag cfg_s vss sg13_hv_nmos w=1.2u l=0.45u ; two in series, twice as wide
 xn_cfg_free cfg_s free_h vss vss sg13_hv_nmos w=1.2u l=0.45u
-xp_cfg_pick series_h pick_h cfg_p1 vrect sg13_hv_pmos w=2.4u l=0.4u ; three in series, drives MC and the clamp select
-xp_cfg_reset cfg_p1 resetting_h cfg_p2 vrect sg13_hv_pmos w=2.4u l=0.4u
-xp_cfg_sag cfg_p2 sag vrect vrect sg13_hv_pmos w=2.4u l=0.4u
-xp_cfg_free cfg_p2 free_h vrect vrect sg13_hv_pmos w=2.4u l=0.4u
+xp_cfg_pick series_h pick_h cfg_p1 vrect sg13_hv_pmos w=3u l=0.4u ; four in series, drives MC and the clamp select
+xp_cfg_reset cfg_p1 resetting_h cfg_p2 vrect sg13_hv_pmos w=3u l=0.4u
+xp_cfg_nobias cfg_p2 nobias_h cfg_p3 vrect sg13_hv_pmos w=3u l=0.4u
+xp_cfg_sag cfg_p3 sag vrect vrect sg13_hv_pmos w=3u l=0.4u
+xp_cfg_free cfg_p3 free_h vrect vrect sg13_hv_pmos w=3u l=0.4u
 
 * parallel_h drives the 400 um gate of MA
 xn_parallel parallel_h series_h vss vss sg13_hv_nmos w=1u l=0.45u
@@ -109,4 +117,5 @@ Cwire_parallel_h parallel_h vss 10f
 Cwire_sag sag vss 2f
 Cwire_crest crest vss 2f
 Cwire_trip trip vss 1f
+Cwire_nobias_h nobias_h vss 2f
 .ends jamrect
