@@ -1,5 +1,4 @@
 * jamrect control overhead: the macro over one frame
-.include cells/rect_core.sp
 .include cells/ldo.sp
 .include cells/jamrect.sp
 .include benches/lib/system.sp
@@ -20,15 +19,16 @@ ren rst_raw en 1k
 cen en 0 5f
 
 * one frame on the macro's controls, from its 2 us start
-* Series trial for two cycles, parallel trial for three with the strobe in the last, then
-* the kept series configuration for the rest of the 64 cycles. Each control is driven from
-* VLOGIC through a cell's output resistance. The logic's own current is simulated apart.
+* Half B is held for two cycles and half A for three with the strobe in the last, then both
+* are joined for the rest of the 64 cycles. Each control is driven from VLOGIC through a
+* cell's output resistance. The configuration stays series: at a held VRECT above the
+* 2-stage clamp level the clamp would shunt, which is regulation and not overhead. The
+* logic's own current is simulated apart.
 .param t0=2u
 vframe_series frame_series 0 pwl(0 0 {t0} 0 {t0+1n} 1 {t0+2u} 1 {t0+2u+1n} 0)
 vframe_parallel frame_parallel 0 pwl(0 0 {t0+2u} 0 {t0+2u+1n} 1 {t0+5u} 1 {t0+5u+1n} 0)
 vframe_strobe frame_strobe 0 pwl(0 0 {t0+4u} 0 {t0+4u+1n} 1 {t0+5u} 1 {t0+5u+1n} 0)
-bparallel parallel_src 0 v={v(frame_parallel)*v(vlogic)}
-rparallel parallel_src parallel 2k
+rparallel parallel 0 2k
 bhold_a hold_a_src 0 v={v(frame_parallel)*v(vlogic)}
 rhold_a hold_a_src hold_a 2k
 bhold_b hold_b_src 0 v={v(frame_series)*v(vlogic)}
