@@ -15,7 +15,7 @@ xmwb pwell vrect vout pwell sg13_hv_pmos w=2u l=0.5u ; well to VOUT while VOUT i
 xwell_pass pwell pwell vss isolbox w=50u l=30u ; n-well around the 40 pass fingers and the selector
 
 * gate stage bias
-xmrb pb ibias vss vss sg13_lv_nmos w=1u l=2u ; IBIAS / 2
+xmrb pb ibias vss vss sg13_hv_nmos w=1u l=2u ; IBIAS / 2
 xmpb pb pb vrect vrect sg13_hv_pmos w=1u l=4u
 xmps vcg pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA into the cascode stack
 xmcd vcg vcg st vss sg13_hv_nmos w=1u l=1u ; same density as xmcg, so xc sits at the level of st
@@ -25,21 +25,52 @@ xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks
 * and the compensation capacitor returns VOUT's current there (Ahuja). The
 * pass gate then carries no Miller charge and follows VRECT through the pass
 * device's own gate capacitance, so a 0.1 V fall of VRECT is not passed on to VOUT.
-xms1 xc ibias vss vss sg13_lv_nmos w=1u l=2u ; three units, 150 nA
-xms2 xc ibias vss vss sg13_lv_nmos w=1u l=2u
-xms3 xc ibias vss vss sg13_lv_nmos w=1u l=2u
-xmcg gate vcg xc vss sg13_hv_nmos w=3u l=1u ; 150 nA, gm 4 uS puts the xc pole near 3 times the loop's crossover
-xmgu gate pd vrect vrect sg13_hv_pmos w=2u l=4u ; 150 nA pull-up, also the gate's slew after a load drop
+xms1 xc ibias vss vss sg13_hv_nmos w=1u l=2u ; twelve replica units, 600 nA
+xms2 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms3 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms4 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms5 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms6 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms7 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms8 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms9 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms10 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms11 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xms12 xc ibias vss vss sg13_hv_nmos w=1u l=2u
+xmcg1 gate vcg xc vss sg13_hv_nmos w=3u l=1u ; four units of xmrc
+xmcg2 gate vcg xc vss sg13_hv_nmos w=3u l=1u
+xmcg3 gate vcg xc vss sg13_hv_nmos w=3u l=1u
+xmcg4 gate vcg xc vss sg13_hv_nmos w=3u l=1u
+xmgu1 gate pd vrect vrect sg13_hv_pmos w=2u l=4u ; four units of xmpd, 600 nA, the gate's slew after a load drop
+xmgu2 gate pd vrect vrect sg13_hv_pmos w=2u l=4u
+xmgu3 gate pd vrect vrect sg13_hv_pmos w=2u l=4u
+xmgu4 gate pd vrect vrect sg13_hv_pmos w=2u l=4u
 
 * Replica of the sink and the common-gate device sets the pull-up, so that
 * only random mismatch reaches the OTA as an offset current.
-xmrs1 rx ibias vss vss sg13_lv_nmos w=1u l=2u
-xmrs2 rx ibias vss vss sg13_lv_nmos w=1u l=2u
-xmrs3 rx ibias vss vss sg13_lv_nmos w=1u l=2u
+xmrs1 rx ibias vss vss sg13_hv_nmos w=1u l=2u
+xmrs2 rx ibias vss vss sg13_hv_nmos w=1u l=2u
+xmrs3 rx ibias vss vss sg13_hv_nmos w=1u l=2u
 xmrc pd vcg rx vss sg13_hv_nmos w=3u l=1u ; matched to xmcg
 xmpd pd pd vrect vrect sg13_hv_pmos w=2u l=4u ; matched to xmgu
 
+* A sense copy of the pass device adds its current to the replica and four
+* times to the sinks, so the class-A gate stage scales with the load and the
+* pull-up slews the gate after a load drop at any load. Both sides grow
+* together, so the copy adds no offset. Its switch keeps it off while starting,
+* when the sinks would charge xcc from VOUT.
+xmsen sd1 gate vrect pwell sg13_hv_pmos w=1u l=0.5u ; 1/400 of the pass device, 25 nA at 10 uA
+xmsw sn sun sd1 vss sg13_hv_nmos w=1u l=0.5u
+xmsn sn sn vss vss sg13_hv_nmos w=1u l=2u
+xmsr rx sn vss vss sg13_hv_nmos w=1u l=2u
+xmsk1 xc sn vss vss sg13_hv_nmos w=1u l=2u
+xmsk2 xc sn vss vss sg13_hv_nmos w=1u l=2u
+xmsk3 xc sn vss vss sg13_hv_nmos w=1u l=2u
+xmsk4 xc sn vss vss sg13_hv_nmos w=1u l=2u
+
 * compensation
+xcm gate vout cap_cmim w=26u l=26u ; 1 pF
+xcv gate vrect cap_cmim w=37u l=37u ; 2 pF
 xcc xc vout cap_cmim w=115u l=115u ; 20 pF, crossover near 10 kHz with the OTA's 1.5 uS and a divider of 0.5
 
 * feedback divider, 1 uA at 1.2 V
@@ -73,34 +104,56 @@ xmrp run off_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmrn run off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff gate run pwell pwell sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at the higher of VRECT and VOUT while off, so a charged buffer cannot discharge backwards
 
-* Pull the pass gate to VRECT once VOUT passes about 1.25 V, because the
-* 150 nA pull-up alone lets VOUT reach 1.74 V after a cold start. The
-* feedback tap is compared with VREF by a pair whose fb side is 1.5 times as
-* wide, so it trips 25 mV above VREF and stays off in regulation and through
-* the 10 to 2 uA load step. A lower trip fires on that step and starts a
-* relaxation oscillation with the loop.
-xmot ot pb vrect vrect sg13_hv_pmos w=0.75u l=1u ; 150 nA tail, short so that pb settles within 0.3 us of IBIAS
-xmia1 ov vref ot ot sg13_lv_pmos w=0.5u l=1u
-xmia2 ov vref ot ot sg13_lv_pmos w=0.5u l=1u
-xmib1 dm fb ot ot sg13_lv_pmos w=0.75u l=1u ; 1.5 times as wide, 25 mV offset at 150 nA
-xmib2 dm fb ot ot sg13_lv_pmos w=0.75u l=1u
-xmnd dm dm vss vss sg13_lv_nmos w=0.5u l=2u
-xmno ov dm vss vss sg13_lv_nmos w=0.5u l=2u
-xmin pu ov vss vss sg13_hv_nmos w=0.3u l=0.45u ; off while ov sits near vss in regulation
-xmil pu pb vrect vrect sg13_hv_pmos w=0.5u l=4u ; 25 nA load, small gate on pb
-xmoe oe su vrect vrect sg13_hv_pmos w=2u l=0.5u ; blocks the pull-up while starting, since pu floats without IBIAS
-xmop gate pu oe vrect sg13_hv_pmos w=4u l=0.5u ; fast pull of the pass gate
-
 * start-up pull-down until IBIAS is present
 xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulation, on only while VOUT is well below VRECT
-xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the thin-oxide detector
-xmdet sd ibias vss vss sg13_lv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
+xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the detector
+xmdet sd ibias vss vss sg13_hv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
 xmsx su off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on
+xmsip sun su vrect vrect sg13_hv_pmos w=0.5u l=2u
+xmsin sun su vss vss sg13_hv_nmos w=0.5u l=2u
 
-* Hold xc at vss while starting, because VOUT would otherwise lift it through
-* xcc and the unbiased sinks would need about 100 us to pull it back.
-xmxs xc su vss vss sg13_hv_nmos w=0.5u l=0.5u
+* The pull-down is a weak long device (3 uA at VRECT 2.4 V, 0.2 uA at 1.0 V),
+* so that after EN rises on a charged VRECT the pass gate falls at a few V/us
+* and the limiter below has time to stop VOUT.
+xmsu gate su vss vss sg13_hv_nmos w=0.5u l=20u
+
+* xc floats up with VOUT while starting, so VOUT charges no part of xcc. Once
+* IBIAS is present, a diode pulls xc back near its 0.3 V operating level
+* within about 1 us (17 uA at 1.0 V, under 0.1 nA at 0.3 V).
+xmxd xc xc xq vss sg13_hv_nmos w=2u l=1u
+xmxe xq sun vss vss sg13_hv_nmos w=1u l=0.5u
+
+* speed-up capacitor, so that fb follows a fast VOUT edge for the limiter
+xcfb vout fb cap_cmim w=10u l=10u ; 0.15 pF, about the OTA input and the mux on fb
+
+* start-up limiter, armed from power-up until a few us after IBIAS arrives and
+* again while off_h is high
+xmtr tmr su vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmto tmr off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmtc tmr pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA copy of pb
+xct tmr vss cap_cmim w=13u l=13u ; 0.25 pF, trips the inverter about 3 us after IBIAS arrives
+xmap arm tmr vrect vrect sg13_hv_pmos w=0.5u l=4u
+xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
+
+* The comparator trips 14 mV above VREF on fb (about 1.23 V on VOUT) because
+* the VREF side is 1.5 times as wide. Its output drives the pull-up directly.
+xmlt1 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2 ; 0.5 uA tail, five IBIAS units, drawn only while armed
+xmlt2 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
+xmlt3 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
+xmlt4 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
+xmlt5 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
+xmla ls arm lt vss sg13_hv_nmos w=2u l=0.5u
+xmlr lr vref ls vss sg13_hv_nmos w=9u l=0.5u ; 1.5 times xmlf
+xmlf lim fb ls vss sg13_hv_nmos w=6u l=0.5u ; wide, so ls leaves the tail 0.15 V
+xmlm lr lr vrect vrect sg13_hv_pmos w=1u l=1u
+xmlo lim lr vrect vrect sg13_hv_pmos w=1u l=1u
+xmlh1 lim arm vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmlh2 lim sun vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmlh3 lim run vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+
+* The pull-up runs from the pass well, not VRECT, so that with a charged
+* buffer and VRECT low it can only pull the pass gate toward off.
+xmlp gate lim pwell pwell sg13_hv_pmos w=10u l=0.5u ; 50 uA, 1 V on the pass gate in 20 ns
 
 Cwire_gate gate vss 5f
 Cwire_xc xc vss 3f
@@ -109,7 +162,12 @@ Cwire_pd pd vss 2f
 Cwire_fb fb vss 3f
 Cwire_su su vss 2f
 Cwire_pwell pwell vss 5f
-Cwire_ov ov vss 2f
-Cwire_pu pu vss 2f
-Cwire_ot ot vss 2f
+Cwire_lim lim vss 3f
+Cwire_lr lr vss 2f
+Cwire_ls ls vss 2f
+Cwire_lt lt vss 2f
+Cwire_tmr tmr vss 2f
+Cwire_arm arm vss 2f
+Cwire_sun sun vss 2f
+Cwire_sn sn vss 2f
 .ends ldo

@@ -2,10 +2,10 @@
 .subckt ota vdd vss inp inn out bias
 
 * bias input, IBIAS 100 nA sunk to vss
-xmb bias bias vss vss sg13_lv_nmos w=2u l=2u ng=2 ; 100 nA, gm/ID 22, pin near 0.2 V for the source's headroom
+xmb bias bias vss vss sg13_hv_nmos w=2u l=2u ng=2 ; 100 nA, pin near 0.58 V, thick oxide like every copy of it
 
 * tail reference from vdd
-xmr pr bias vss vss sg13_lv_nmos w=1u l=2u ; IBIAS / 2, one unit finger
+xmr pr bias vss vss sg13_hv_nmos w=1u l=2u ; IBIAS / 2, thick oxide, pr reaches VRECT less one drop
 xmpr pr pr vdd vdd sg13_hv_pmos w=1u l=4u ; thick oxide, vdd reaches 2.5 V
 
 * tail, 100 nA
