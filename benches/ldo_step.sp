@@ -24,6 +24,9 @@ xldo vrect vout 0 vref ibias 0 0 0 ldo
 * Start from regulation and move VOUT by kick volts with a charge pulse in the
 * first 20 ns, so that the loop's own nodes start where they regulate.
 ikick 0 vout pwl(0 0 1n {cload*kick/19n} 20n {cload*kick/19n} 21n 0)
+* The limiter's timer and comparator need more than the default 100 Newton
+* iterations, and gmin stepping then settles on a false point.
+.options itl1=1000
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.5}
 + v(xldo.tmr)={vrect} v(xldo.arm)=0 v(xldo.lim)={vrect} v(xldo.sun)={vrect} v(xldo.lr)={vrect-0.6} v(xldo.ls)=0.1
 + v(xldo.lt)=0 v(xldo.xq)=0 v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.5

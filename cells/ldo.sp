@@ -54,6 +54,11 @@ xmrs3 rx ibias vss vss sg13_hv_nmos w=1u l=2u
 xmrc pd vcg rx vss sg13_hv_nmos w=3u l=1u ; matched to xmcg
 xmpd pd pd vrect vrect sg13_hv_pmos w=2u l=4u ; matched to xmgu
 
+* Shut the pull-up while the start-up pull-down is on, because with IBIAS
+* present after a brown-out the weak pull-down cannot beat 600 nA and the
+* pass gate stays where VOUT collapses under load.
+xmpo pd sun vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+
 * A sense copy of the pass device adds its current to the replica and four
 * times to the sinks, so the class-A gate stage scales with the load and the
 * pull-up slews the gate after a load drop at any load. Both sides grow
