@@ -75,7 +75,6 @@ xmsk4 xc sn vss vss sg13_hv_nmos w=1u l=2u
 
 * compensation
 xcm gate vout cap_cmim w=26u l=26u ; 1 pF
-xcv gate vrect cap_cmim w=37u l=37u ; 2 pF
 xcc xc vout cap_cmim w=115u l=115u ; 20 pF, crossover near 10 kHz with the OTA's 1.5 uS and a divider of 0.5
 
 * feedback divider, 1 uA at 1.2 V
@@ -114,19 +113,16 @@ xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulati
 xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the detector
 xmdet sd ibias vss vss sg13_hv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
 xmsx su off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xcsu su vrect cap_cmim w=14u l=14u ; 0.3 pF, lifts su with a fast VRECT ramp while xmpu is still weak
 xmsip sun su vrect vrect sg13_hv_pmos w=0.5u l=2u
 xmsin sun su vss vss sg13_hv_nmos w=0.5u l=2u
 
-* The pull-down is a weak long device (3 uA at VRECT 2.4 V, 0.2 uA at 1.0 V),
-* so that after EN rises on a charged VRECT the pass gate falls at a few V/us
-* and the limiter below has time to stop VOUT.
-xmsu gate su vss vss sg13_hv_nmos w=0.5u l=20u
+xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on, against the gate's coupling to a 8 V/us VRECT ramp
 
-* xc floats up with VOUT while starting, so VOUT charges no part of xcc. Once
-* IBIAS is present, a diode pulls xc back near its 0.3 V operating level
-* within about 1 us (17 uA at 1.0 V, under 0.1 nA at 0.3 V).
-xmxd xc xc xq vss sg13_hv_nmos w=2u l=1u
-xmxe xq sun vss vss sg13_hv_nmos w=1u l=0.5u
+* Hold xc at vss while starting, because VOUT would otherwise lift it through
+* xcc, and with xc high the gate stage has no pull-down when the limiter
+* releases. VOUT therefore still charges xcc while it starts.
+xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 200 uA that a fast VOUT edge pushes through xcc, with su near 0.8 V
 
 * speed-up capacitor, so that fb follows a fast VOUT edge for the limiter
 xcfb vout fb cap_cmim w=10u l=10u ; 0.15 pF, about the OTA input and the mux on fb
@@ -141,24 +137,29 @@ xmap arm tmr vrect vrect sg13_hv_pmos w=0.5u l=4u
 xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
 
 * The comparator trips 14 mV above VREF on fb (about 1.23 V on VOUT) because
-* the VREF side is 1.5 times as wide. Its output drives the pull-up directly.
-xmlt1 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2 ; 0.5 uA tail, five IBIAS units, drawn only while armed
-xmlt2 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
-xmlt3 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
-xmlt4 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
-xmlt5 lt ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
-xmla ls arm lt vss sg13_hv_nmos w=2u l=0.5u
+* the VREF side is 1.5 times as wide. Its tail is biased from VREF, not IBIAS,
+* because the IBIAS pin needs about 0.5 us to settle after the system starts,
+* and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
+* pull-up holds lim high.
+xmlv lt vref vss vss sg13_hv_nmos w=10u l=1u ; about 1.5 uA at VREF 0.6 V, tt, drawn only while armed
+xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
 xmlr lr vref ls vss sg13_hv_nmos w=9u l=0.5u ; 1.5 times xmlf
-xmlf lim fb ls vss sg13_hv_nmos w=6u l=0.5u ; wide, so ls leaves the tail 0.15 V
+xmlf lim fb ls vss sg13_hv_nmos w=6u l=0.5u
 xmlm lr lr vrect vrect sg13_hv_pmos w=1u l=1u
 xmlo lim lr vrect vrect sg13_hv_pmos w=1u l=1u
+xmlw lim vss vrect vrect sg13_hv_pmos w=0.5u l=40u ; 0.5 uA at 2.4 V, 80 nA at 1.3 V, under the tail
 xmlh1 lim arm vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-xmlh2 lim sun vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmlh3 lim run vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 
-* The pull-up runs from the pass well, not VRECT, so that with a charged
-* buffer and VRECT low it can only pull the pass gate toward off.
-xmlp gate lim pwell pwell sg13_hv_pmos w=10u l=0.5u ; 50 uA, 1 V on the pass gate in 20 ns
+* A tripped limiter also releases the start-up pull-down, which it could not
+* outpull.
+xmnp limn lim vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmnn limn lim vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmls su limn vss vss sg13_hv_nmos w=1u l=0.5u
+
+* The pull-up sits in the pass well, so that its drain junction cannot
+* conduct while the pass gate is held at a charged VOUT above VRECT.
+xmlp gate lim vrect pwell sg13_hv_pmos w=10u l=0.5u ; about 200 uA, slews the gate and its 3 pF at over 20 V/us
 
 Cwire_gate gate vss 5f
 Cwire_xc xc vss 3f
@@ -168,6 +169,7 @@ Cwire_fb fb vss 3f
 Cwire_su su vss 2f
 Cwire_pwell pwell vss 5f
 Cwire_lim lim vss 3f
+Cwire_limn limn vss 2f
 Cwire_lr lr vss 2f
 Cwire_ls ls vss 2f
 Cwire_lt lt vss 2f
