@@ -25,26 +25,16 @@ xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks
 * and the compensation capacitor returns VOUT's current there (Ahuja). The
 * pass gate then carries no Miller charge and follows VRECT through the pass
 * device's own gate capacitance, so a 0.1 V fall of VRECT is not passed on to VOUT.
-xms1 xc ibias vss vss sg13_hv_nmos w=1u l=2u ; twelve replica units, 600 nA
+xms1 xc ibias vss vss sg13_hv_nmos w=1u l=2u ; six units, 300 nA, small enough that replica mismatch stays within the OTA's 100 nA
 xms2 xc ibias vss vss sg13_hv_nmos w=1u l=2u
 xms3 xc ibias vss vss sg13_hv_nmos w=1u l=2u
 xms4 xc ibias vss vss sg13_hv_nmos w=1u l=2u
 xms5 xc ibias vss vss sg13_hv_nmos w=1u l=2u
 xms6 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms7 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms8 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms9 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms10 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms11 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms12 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xmcg1 gate vcg xc vss sg13_hv_nmos w=3u l=1u ; four units of xmrc
+xmcg1 gate vcg xc vss sg13_hv_nmos w=3u l=1u ; two units of xmrc, 300 nA
 xmcg2 gate vcg xc vss sg13_hv_nmos w=3u l=1u
-xmcg3 gate vcg xc vss sg13_hv_nmos w=3u l=1u
-xmcg4 gate vcg xc vss sg13_hv_nmos w=3u l=1u
-xmgu1 gate pd vrect vrect sg13_hv_pmos w=2u l=4u ; four units of xmpd, 600 nA, the gate's slew after a load drop
-xmgu2 gate pd vrect vrect sg13_hv_pmos w=2u l=4u
-xmgu3 gate pd vrect vrect sg13_hv_pmos w=2u l=4u
-xmgu4 gate pd vrect vrect sg13_hv_pmos w=2u l=4u
+xmgu1 gate pd vrect pwell sg13_hv_pmos w=2u l=4u ; two units of xmpd, 300 nA, the gate's slew after a load drop
+xmgu2 gate pd vrect pwell sg13_hv_pmos w=2u l=4u
 
 * Replica of the sink and the common-gate device sets the pull-up, so that
 * only random mismatch reaches the OTA as an offset current.
@@ -52,26 +42,28 @@ xmrs1 rx ibias vss vss sg13_hv_nmos w=1u l=2u
 xmrs2 rx ibias vss vss sg13_hv_nmos w=1u l=2u
 xmrs3 rx ibias vss vss sg13_hv_nmos w=1u l=2u
 xmrc pd vcg rx vss sg13_hv_nmos w=3u l=1u ; matched to xmcg
-xmpd pd pd vrect vrect sg13_hv_pmos w=2u l=4u ; matched to xmgu
+xmpd pd pd vrect pwell sg13_hv_pmos w=2u l=4u ; matched to xmgu
 
 * Shut the pull-up while the start-up pull-down is on, because with IBIAS
 * present after a brown-out the weak pull-down cannot beat 600 nA and the
 * pass gate stays where VOUT collapses under load.
-xmpo pd sun vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmpo pd sun pwell pwell sg13_hv_pmos w=0.5u l=0.5u
 
-* A sense copy of the pass device adds its current to the replica and four
-* times to the sinks, so the class-A gate stage scales with the load and the
-* pull-up slews the gate after a load drop at any load. Both sides grow
-* together, so the copy adds no offset. Its switch keeps it off while starting,
-* when the sinks would charge xcc from VOUT.
-xmsen sd1 gate vrect pwell sg13_hv_pmos w=1u l=0.5u ; 1/400 of the pass device, 25 nA at 10 uA
+* Hold pd at the pass well while off. Without IBIAS pd floats low, and the
+* pull-up would then conduct from a pass gate held at a charged VOUT into VRECT.
+xmpw pd run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
+
+* A sense copy of the pass device adds its current to the replica and twice
+* to the sinks, so the class-A gate stage scales with the load and the pull-up slews
+* the gate after a load drop. Both sides grow together, so the copy adds no
+* offset. Its switch keeps it off while starting, when the sinks would charge
+* xcc from VOUT.
+xmsen sd1 gate vrect pwell sg13_hv_pmos w=4u l=0.5u ; 1/100 of the pass device, 100 nA at 10 uA
 xmsw sn sun sd1 vss sg13_hv_nmos w=1u l=0.5u
 xmsn sn sn vss vss sg13_hv_nmos w=1u l=2u
 xmsr rx sn vss vss sg13_hv_nmos w=1u l=2u
 xmsk1 xc sn vss vss sg13_hv_nmos w=1u l=2u
 xmsk2 xc sn vss vss sg13_hv_nmos w=1u l=2u
-xmsk3 xc sn vss vss sg13_hv_nmos w=1u l=2u
-xmsk4 xc sn vss vss sg13_hv_nmos w=1u l=2u
 
 * compensation
 xcm gate vout cap_cmim w=26u l=26u ; 1 pF
@@ -157,9 +149,13 @@ xmnp limn lim vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmnn limn lim vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmls su limn vss vss sg13_hv_nmos w=1u l=0.5u
 
-* The pull-up sits in the pass well, so that its drain junction cannot
-* conduct while the pass gate is held at a charged VOUT above VRECT.
-xmlp gate lim vrect pwell sg13_hv_pmos w=10u l=0.5u ; about 200 uA, slews the gate and its 3 pF at over 20 V/us
+* The pull-up sits in the pass well and has a series switch that is held at
+* the well while off, so that a pass gate held at a charged VOUT above VRECT
+* cannot leak back into VRECT through the pull-up.
+xmlp lp lim vrect pwell sg13_hv_pmos w=10u l=0.5u ; about 200 uA, slews the gate and its 2 pF at over 20 V/us
+xmlq gate offw lp pwell sg13_hv_pmos w=10u l=0.5u
+xmop offw run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
+xmon offw run vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 Cwire_gate gate vss 5f
 Cwire_xc xc vss 3f
@@ -169,6 +165,8 @@ Cwire_fb fb vss 3f
 Cwire_su su vss 2f
 Cwire_pwell pwell vss 5f
 Cwire_lim lim vss 3f
+Cwire_lp lp vss 3f
+Cwire_offw offw vss 2f
 Cwire_limn limn vss 2f
 Cwire_lr lr vss 2f
 Cwire_ls ls vss 2f
