@@ -37,10 +37,12 @@ xmnd dm dm vss vss sg13_hv_nmos w=4u l=1u ; wide, so the mirror adds no offset a
 xmno gf dm vss vss sg13_hv_nmos w=4u l=1u
 xmk gf gf vss vss sg13_hv_nmos w=0.5u l=50u ; leaker, 0.4 nA at the 10 uA point
 
-* Without IBIAS a rising VRECT lifts nobias and shorts the fine gate, because
-* the same ramp through xcf would turn the shunt on and stall the start-up.
+* Without IBIAS nobias is high and shorts the fine gate, because a ramp through
+* xcf would otherwise turn the shunt on and stall the start-up, and with VREF
+* absent the gain stage would leave the shunt drawing from a charged buffer.
 xcnb nobias vrect cap_cmim w=12u l=12u ; 0.2 pF, 60 nA at 0.3 V/us
 xmnn nobias ibias vss vss sg13_hv_nmos w=2u l=0.5u ; driven from the pin, holds it low against fast ramps while biased
+xmnw nobias vss vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at 2.4 V, holds the fine gate low whenever IBIAS is absent, ramp or not
 xmsw gf nobias vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the xcf current from VRECT of 0.6 V up
 
 * Above the zero of the gain stage (G/xcf, a few kHz to 2 MHz) the gate

@@ -25,36 +25,31 @@ xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks
 * and the compensation capacitor returns VOUT's current there (Ahuja). The
 * pass gate then carries no Miller charge and follows VRECT through the pass
 * device's own gate capacitance, so a 0.1 V fall of VRECT is not passed on to VOUT.
-xms1 xc ibias vss vss sg13_hv_nmos w=1u l=2u ; six units, 300 nA, small enough that replica mismatch stays within the OTA's 100 nA
-xms2 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms3 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms4 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms5 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xms6 xc ibias vss vss sg13_hv_nmos w=1u l=2u
-xmcg1 gate vcg xc vss sg13_hv_nmos w=3u l=1u ; two units of xmrc, 300 nA
-xmcg2 gate vcg xc vss sg13_hv_nmos w=3u l=1u
-xmgu1 gate pd vrect pwell sg13_hv_pmos w=2u l=4u ; two units of xmpd, 300 nA, the gate's slew after a load drop
-xmgu2 gate pd vrect pwell sg13_hv_pmos w=2u l=4u
+xms1 xc ibias vss vss sg13_hv_nmos w=2u l=4u ; three units, 150 nA, large so that thick-oxide mismatch in weak inversion stays within the OTA's reach
+xms2 xc ibias vss vss sg13_hv_nmos w=2u l=4u
+xms3 xc ibias vss vss sg13_hv_nmos w=2u l=4u
+xmcg gate vcg xc vss sg13_hv_nmos w=3u l=1u ; 150 nA, gm 4 uS puts the xc pole near 3 times the loop's crossover
+xmgu gate pd vrect pwell sg13_hv_pmos w=4u l=8u ; matched to xmpd, 150 nA
 
 * Replica of the sink and the common-gate device sets the pull-up, so that
 * only random mismatch reaches the OTA as an offset current.
-xmrs1 rx ibias vss vss sg13_hv_nmos w=1u l=2u
-xmrs2 rx ibias vss vss sg13_hv_nmos w=1u l=2u
-xmrs3 rx ibias vss vss sg13_hv_nmos w=1u l=2u
+xmrs1 rx ibias vss vss sg13_hv_nmos w=2u l=4u
+xmrs2 rx ibias vss vss sg13_hv_nmos w=2u l=4u
+xmrs3 rx ibias vss vss sg13_hv_nmos w=2u l=4u
 xmrc pd vcg rx vss sg13_hv_nmos w=3u l=1u ; matched to xmcg
-xmpd pd pd vrect pwell sg13_hv_pmos w=2u l=4u ; matched to xmgu
+xmpd pd pd vrect pwell sg13_hv_pmos w=4u l=8u ; matched to xmgu
 
-* Shut the pull-up while the start-up pull-down is on, because with IBIAS
-* present after a brown-out the weak pull-down cannot beat 600 nA and the
-* pass gate stays where VOUT collapses under load.
+* Shut the pull-up while the start-up pull-down is on. With IBIAS present
+* after a brown-out the two otherwise balance, and the pass gate stays where
+* VOUT collapses under load.
 xmpo pd sun pwell pwell sg13_hv_pmos w=0.5u l=0.5u
 
 * Hold pd at the pass well while off. Without IBIAS pd floats low, and the
 * pull-up would then conduct from a pass gate held at a charged VOUT into VRECT.
 xmpw pd run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
 
-* A sense copy of the pass device adds its current to the replica and twice
-* to the sinks, so the class-A gate stage scales with the load and the pull-up slews
+* A sense copy of the pass device adds its current to the replica and to the
+* sinks, so the class-A gate stage scales with the load and the pull-up slews
 * the gate after a load drop. Both sides grow together, so the copy adds no
 * offset. Its switch keeps it off while starting, when the sinks would charge
 * xcc from VOUT.
@@ -62,11 +57,10 @@ xmsen sd1 gate vrect pwell sg13_hv_pmos w=4u l=0.5u ; 1/100 of the pass device, 
 xmsw sn sun sd1 vss sg13_hv_nmos w=1u l=0.5u
 xmsn sn sn vss vss sg13_hv_nmos w=1u l=2u
 xmsr rx sn vss vss sg13_hv_nmos w=1u l=2u
-xmsk1 xc sn vss vss sg13_hv_nmos w=1u l=2u
-xmsk2 xc sn vss vss sg13_hv_nmos w=1u l=2u
+xmsk xc sn vss vss sg13_hv_nmos w=1u l=2u
 
 * compensation
-xcm gate vout cap_cmim w=26u l=26u ; 1 pF
+xcm gate vout cap_cmim w=26u l=26u ; 1 pF, damps the 2.5 MHz ringing of the gate stage with 20 pF on VOUT
 xcc xc vout cap_cmim w=115u l=115u ; 20 pF, crossover near 10 kHz with the OTA's 1.5 uS and a divider of 0.5
 
 * feedback divider, 1 uA at 1.2 V
