@@ -53,7 +53,8 @@ xmpw pd run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
 * the gate after a load drop. Both sides grow together, so the copy adds no
 * offset. Its switch keeps it off while starting, when the sinks would charge
 * xcc from VOUT.
-xmsen sd1 gate vrect pwell sg13_hv_pmos w=4u l=0.5u ; 1/100 of the pass device, 100 nA at 10 uA
+xmsl sv pb vrect vrect sg13_hv_pmos w=4u l=4u ; caps the copy at 200 nA, since an unlimited copy latches the gate stage with the pass device fully on
+xmsen sd1 gate sv pwell sg13_hv_pmos w=4u l=0.5u ; 1/100 of the pass device, 100 nA at 10 uA
 xmsw sn sun sd1 vss sg13_hv_nmos w=1u l=0.5u
 xmsn sn sn vss vss sg13_hv_nmos w=1u l=2u
 xmsr rx sn vss vss sg13_hv_nmos w=1u l=2u
@@ -169,4 +170,5 @@ Cwire_tmr tmr vss 2f
 Cwire_arm arm vss 2f
 Cwire_sun sun vss 2f
 Cwire_sn sn vss 2f
+Cwire_sv sv vss 2f
 .ends ldo
