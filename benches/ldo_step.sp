@@ -24,6 +24,7 @@ xldo vrect vout 0 vref ibias 0 0 0 ldo
 * Start from regulation and move VOUT by kick volts with a charge pulse in the
 * first 20 ns, so that the loop's own nodes start where they regulate.
 ikick 0 vout pwl(0 0 1n {cload*kick/19n} 20n {cload*kick/19n} 21n 0)
+
 * The limiter's timer and comparator need more than the default 100 Newton
 * iterations, and gmin stepping then settles on a false point.
 .options itl1=1000
