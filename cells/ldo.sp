@@ -15,7 +15,7 @@ xmwb pwell vrect vout pwell sg13_hv_pmos w=2u l=0.5u ; well to VOUT while VOUT i
 xwell_pass pwell pwell vss isolbox w=50u l=30u ; n-well around the 40 pass fingers and the selector
 
 * gate stage bias
-xmrb pb ibias vss vss sg13_lv_nmos w=1u l=2u ; IBIAS / 2
+xmrb pb ibias vss vss sg13_hv_nmos w=1u l=2u ; IBIAS / 2
 xmpb pb pb vrect vrect sg13_hv_pmos w=1u l=4u
 xmps vcg pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA into the cascode stack
 xmcd vcg vcg st vss sg13_hv_nmos w=1u l=1u ; same density as xmcg, so xc sits at the level of st
@@ -25,21 +25,43 @@ xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks
 * and the compensation capacitor returns VOUT's current there (Ahuja). The
 * pass gate then carries no Miller charge and follows VRECT through the pass
 * device's own gate capacitance, so a 0.1 V fall of VRECT is not passed on to VOUT.
-xms1 xc ibias vss vss sg13_lv_nmos w=1u l=2u ; three units, 150 nA
-xms2 xc ibias vss vss sg13_lv_nmos w=1u l=2u
-xms3 xc ibias vss vss sg13_lv_nmos w=1u l=2u
+xms1 xc ibias vss vss sg13_hv_nmos w=2u l=4u ; three units, 150 nA, large so that thick-oxide mismatch in weak inversion stays within the OTA's reach
+xms2 xc ibias vss vss sg13_hv_nmos w=2u l=4u
+xms3 xc ibias vss vss sg13_hv_nmos w=2u l=4u
 xmcg gate vcg xc vss sg13_hv_nmos w=3u l=1u ; 150 nA, gm 4 uS puts the xc pole near 3 times the loop's crossover
-xmgu gate pd vrect vrect sg13_hv_pmos w=2u l=4u ; 150 nA pull-up, also the gate's slew after a load drop
+xmgu gate pd vrect pwell sg13_hv_pmos w=4u l=8u ; matched to xmpd, 150 nA
 
 * Replica of the sink and the common-gate device sets the pull-up, so that
 * only random mismatch reaches the OTA as an offset current.
-xmrs1 rx ibias vss vss sg13_lv_nmos w=1u l=2u
-xmrs2 rx ibias vss vss sg13_lv_nmos w=1u l=2u
-xmrs3 rx ibias vss vss sg13_lv_nmos w=1u l=2u
+xmrs1 rx ibias vss vss sg13_hv_nmos w=2u l=4u
+xmrs2 rx ibias vss vss sg13_hv_nmos w=2u l=4u
+xmrs3 rx ibias vss vss sg13_hv_nmos w=2u l=4u
 xmrc pd vcg rx vss sg13_hv_nmos w=3u l=1u ; matched to xmcg
-xmpd pd pd vrect vrect sg13_hv_pmos w=2u l=4u ; matched to xmgu
+xmpd pd pd vrect pwell sg13_hv_pmos w=4u l=8u ; matched to xmgu
+
+* Shut the pull-up while the start-up pull-down is on. With IBIAS present
+* after a brown-out the two otherwise balance, and the pass gate stays where
+* VOUT collapses under load.
+xmpo pd sun pwell pwell sg13_hv_pmos w=0.5u l=0.5u
+
+* Hold pd at the pass well while off. Without IBIAS pd floats low, and the
+* pull-up would then conduct from a pass gate held at a charged VOUT into VRECT.
+xmpw pd run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
+
+* A sense copy of the pass device adds its current to the replica and to the
+* sinks, so the class-A gate stage scales with the load and the pull-up slews
+* the gate after a load drop. Both sides grow together, so the copy adds no
+* offset. Its switch keeps it off while starting, when the sinks would charge
+* xcc from VOUT.
+xmsl sv pb vrect vrect sg13_hv_pmos w=4u l=4u ; caps the copy at 200 nA, since an unlimited copy latches the gate stage with the pass device fully on
+xmsen sd1 gate sv pwell sg13_hv_pmos w=4u l=0.5u ; 1/100 of the pass device, 100 nA at 10 uA
+xmsw sn sun sd1 vss sg13_hv_nmos w=1u l=0.5u
+xmsn sn sn vss vss sg13_hv_nmos w=1u l=2u
+xmsr rx sn vss vss sg13_hv_nmos w=1u l=2u
+xmsk xc sn vss vss sg13_hv_nmos w=1u l=2u
 
 * compensation
+xcm gate vout cap_cmim w=26u l=26u ; 1 pF, damps the 2.5 MHz ringing of the gate stage with 20 pF on VOUT
 xcc xc vout cap_cmim w=115u l=115u ; 20 pF, crossover near 10 kHz with the OTA's 1.5 uS and a divider of 0.5
 
 * feedback divider, 1 uA at 1.2 V
@@ -73,34 +95,62 @@ xmrp run off_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmrn run off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff gate run pwell pwell sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at the higher of VRECT and VOUT while off, so a charged buffer cannot discharge backwards
 
-* Pull the pass gate to VRECT once VOUT passes about 1.25 V, because the
-* 150 nA pull-up alone lets VOUT reach 1.74 V after a cold start. The
-* feedback tap is compared with VREF by a pair whose fb side is 1.5 times as
-* wide, so it trips 25 mV above VREF and stays off in regulation and through
-* the 10 to 2 uA load step. A lower trip fires on that step and starts a
-* relaxation oscillation with the loop.
-xmot ot pb vrect vrect sg13_hv_pmos w=0.75u l=1u ; 150 nA tail, short so that pb settles within 0.3 us of IBIAS
-xmia1 ov vref ot ot sg13_lv_pmos w=0.5u l=1u
-xmia2 ov vref ot ot sg13_lv_pmos w=0.5u l=1u
-xmib1 dm fb ot ot sg13_lv_pmos w=0.75u l=1u ; 1.5 times as wide, 25 mV offset at 150 nA
-xmib2 dm fb ot ot sg13_lv_pmos w=0.75u l=1u
-xmnd dm dm vss vss sg13_lv_nmos w=0.5u l=2u
-xmno ov dm vss vss sg13_lv_nmos w=0.5u l=2u
-xmin pu ov vss vss sg13_hv_nmos w=0.3u l=0.45u ; off while ov sits near vss in regulation
-xmil pu pb vrect vrect sg13_hv_pmos w=0.5u l=4u ; 25 nA load, small gate on pb
-xmoe oe su vrect vrect sg13_hv_pmos w=2u l=0.5u ; blocks the pull-up while starting, since pu floats without IBIAS
-xmop gate pu oe vrect sg13_hv_pmos w=4u l=0.5u ; fast pull of the pass gate
-
 * start-up pull-down until IBIAS is present
 xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulation, on only while VOUT is well below VRECT
-xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the thin-oxide detector
-xmdet sd ibias vss vss sg13_lv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
+xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the detector
+xmdet sd ibias vss vss sg13_hv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
 xmsx su off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on
+xcsu su vrect cap_cmim w=14u l=14u ; 0.3 pF, lifts su with a fast VRECT ramp while xmpu is still weak
+xmsip sun su vrect vrect sg13_hv_pmos w=0.5u l=2u
+xmsin sun su vss vss sg13_hv_nmos w=0.5u l=2u
+
+xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on, against the gate's coupling to a 8 V/us VRECT ramp
 
 * Hold xc at vss while starting, because VOUT would otherwise lift it through
-* xcc and the unbiased sinks would need about 100 us to pull it back.
-xmxs xc su vss vss sg13_hv_nmos w=0.5u l=0.5u
+* xcc, and with xc high the gate stage has no pull-down when the limiter
+* releases. VOUT therefore still charges xcc while it starts.
+xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 200 uA that a fast VOUT edge pushes through xcc, with su near 0.8 V
+
+* speed-up capacitor, so that fb follows a fast VOUT edge for the limiter
+xcfb vout fb cap_cmim w=10u l=10u ; 0.15 pF, about the OTA input and the mux on fb
+
+* start-up limiter, armed from power-up until a few us after IBIAS arrives and
+* again while off_h is high
+xmtr tmr su vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmto tmr off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmtc tmr pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA copy of pb
+xct tmr vss cap_cmim w=13u l=13u ; 0.25 pF, trips the inverter about 3 us after IBIAS arrives
+xmap arm tmr vrect vrect sg13_hv_pmos w=0.5u l=4u
+xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
+
+* The comparator trips 14 mV above VREF on fb (about 1.23 V on VOUT) because
+* the VREF side is 1.5 times as wide. Its tail is biased from VREF, not IBIAS,
+* because the IBIAS pin needs about 0.5 us to settle after the system starts,
+* and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
+* pull-up holds lim high.
+xmlv lt vref vss vss sg13_hv_nmos w=10u l=1u ; about 1.5 uA at VREF 0.6 V, tt, drawn only while armed
+xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
+xmlr lr vref ls vss sg13_hv_nmos w=9u l=0.5u ; 1.5 times xmlf
+xmlf lim fb ls vss sg13_hv_nmos w=6u l=0.5u
+xmlm lr lr vrect vrect sg13_hv_pmos w=1u l=1u
+xmlo lim lr vrect vrect sg13_hv_pmos w=1u l=1u
+xmlw lim vss vrect vrect sg13_hv_pmos w=0.5u l=40u ; 0.5 uA at 2.4 V, 80 nA at 1.3 V, under the tail
+xmlh1 lim arm vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmlh3 lim run vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+
+* A tripped limiter also releases the start-up pull-down, which it could not
+* outpull.
+xmnp limn lim vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmnn limn lim vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmls su limn vss vss sg13_hv_nmos w=1u l=0.5u
+
+* The pull-up sits in the pass well and has a series switch that is held at
+* the well while off, so that a pass gate held at a charged VOUT above VRECT
+* cannot leak back into VRECT through the pull-up.
+xmlp lp lim vrect pwell sg13_hv_pmos w=10u l=0.5u ; about 200 uA, slews the gate and its 2 pF at over 20 V/us
+xmlq gate offw lp pwell sg13_hv_pmos w=10u l=0.5u
+xmop offw run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
+xmon offw run vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 Cwire_gate gate vss 5f
 Cwire_xc xc vss 3f
@@ -109,7 +159,16 @@ Cwire_pd pd vss 2f
 Cwire_fb fb vss 3f
 Cwire_su su vss 2f
 Cwire_pwell pwell vss 5f
-Cwire_ov ov vss 2f
-Cwire_pu pu vss 2f
-Cwire_ot ot vss 2f
+Cwire_lim lim vss 3f
+Cwire_lp lp vss 3f
+Cwire_offw offw vss 2f
+Cwire_limn limn vss 2f
+Cwire_lr lr vss 2f
+Cwire_ls ls vss 2f
+Cwire_lt lt vss 2f
+Cwire_tmr tmr vss 2f
+Cwire_arm arm vss 2f
+Cwire_sun sun vss 2f
+Cwire_sn sn vss 2f
+Cwire_sv sv vss 2f
 .ends ldo
