@@ -25,23 +25,26 @@ cen en 0 5f
 * 2-stage clamp level the clamp would shunt, which is regulation and not overhead. The
 * logic's own current is simulated apart.
 .param t0=2u
-vframe_series frame_series 0 pwl(0 0 {t0} 0 {t0+1n} 1 {t0+2u} 1 {t0+2u+1n} 0)
-vframe_parallel frame_parallel 0 pwl(0 0 {t0+2u} 0 {t0+2u+1n} 1 {t0+5u} 1 {t0+5u+1n} 0)
+vframe_hold_b frame_hold_b 0 pwl(0 0 {t0} 0 {t0+1n} 1 {t0+2u} 1 {t0+2u+1n} 0)
+vframe_hold_a frame_hold_a 0 pwl(0 0 {t0+2u} 0 {t0+2u+1n} 1 {t0+5u} 1 {t0+5u+1n} 0)
 vframe_strobe frame_strobe 0 pwl(0 0 {t0+4u} 0 {t0+4u+1n} 1 {t0+5u} 1 {t0+5u+1n} 0)
 rparallel parallel 0 2k
-bhold_a hold_a_src 0 v={v(frame_parallel)*v(vlogic)}
+bhold_a hold_a_src 0 v={v(frame_hold_a)*v(vlogic)}
 rhold_a hold_a_src hold_a 2k
-bhold_b hold_b_src 0 v={v(frame_series)*v(vlogic)}
+bhold_b hold_b_src 0 v={v(frame_hold_b)*v(vlogic)}
 rhold_b hold_b_src hold_b 2k
 bstrobe strobe_src 0 v={v(frame_strobe)*v(vlogic)}
 rstrobe strobe_src strobe 2k
-bguard guard_src 0 v={(v(frame_series)+v(frame_parallel))*v(vlogic)}
+bguard guard_src 0 v={(v(frame_hold_b)+v(frame_hold_a))*v(vlogic)}
 rguard guard_src guard_on 2k
 rldo_off ldo_off 0 2k
 cdecision decision 0 2f
 cabort abort 0 2f
 cready ready 0 2f
 
+* A 1 Tohm shunt on every node lets the operating point at 1.8 V converge past the
+* reservoir's well diodes.
+.options rshunt=1e12
 .ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_level} v(xdut.half_a)={vrect_level} v(xdut.half_b)={vrect_level}
 .save i(vrect_supply)
 
