@@ -45,5 +45,4 @@ check: test
 
 # README tables from the sign-off run left in build/signoff; RUN names that run
 readme: venv
-	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect
-	$(PYTHON) scripts/cpu_table.py --run "$(RUN)" jamrect
+	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect rect_core

@@ -169,3 +169,45 @@ Control overhead
 The overhead bench with the controller's kit-cell netlist wired to the macro stopped with "timestep too small" when the reset was released, each time naming a section well diode that held a steady voltage. The same netlist alone, with its own 1.2 V supply, stopped at clock edges with KLU, with a 1e-3 relative tolerance and with the trapezoidal method. Two changes made it run. The netlist generator now adds a wire load to every net (1 fF and 0.5 fF for each pin), and the logic deck uses a charge tolerance of 1e-16 without KLU. The macro and the logic are simulated in two decks, and the overhead is the sum of the macro's current from VRECT over one frame and the logic's. The logic runs its first frame and one idle cycle, and the 58 idle cycles that follow repeat that one, so its frame average takes 13 us of simulation in place of 64.
 
 With wire loads the logic draws about 1.46 uA at tt over a frame (hand run of the logic deck), against 0.84 uA without them and 0.5 uA in the plan's budget.
+
+Drawn core
+----------
+
+The first sign-off run of the core bench stopped with "the deck never uses {pav}". The tool's parameter scan reads a value only up to the first space, so pow(10, pav/10) hid pav. The deck now writes pow(10,pav/10).
+
+Magic writes each finger as a device of its own, 116 devices in place of 22. One diode split into 8 fingers had the same DC current as the kit's single ng=8 device with the same summed areas and perimeters, but 22.0 fF in place of 18.4 fF at 0 V. On that netlist the core gave 1.4148 V against the 1.45 V of core_m6 and took 17.7 CPU-minutes (core, tt, -6 dBm). The project's netlist joins the fingers, which is exactly what the kit's wrapper computes for the schematic, and runs in 2 minutes.
+
+With each drawn well's zero-bias junction capacitance added and the input capacitor XCM still at 0.1 pF, the core gave 1.220 V. A sweep of XCM gave 1.493 V at 0, 1.490 V at 15 fF, 1.422 V at about 50 fF and 1.220 V at 100 fF, because the drawn rf wiring and the wells now supply the rest of the match. XCM is now 3 um by 3 um (15 fF), and the core gives 1.491 V. The schematic alone, without wiring and wells, is detuned (0.777 V), so every bench of the macro simulates the extracted netlist.
+
+Listing mn as a cell of the core's configuration without a layout failed core_m6 with "mn has no layout yet". The matching network is now a fixture that the bench includes.
+
+Cold start
+----------
+
+A switch from 2 to 4 stages at 0.9 or 1.1 V of VRECT stalled VRECT at 1.10 to 1.14 V at ss_cold, and 4 stages from the start reached only 0.63 V at ss_cold and 1.18 V at tt in 5 us (core hand decks, -10 dBm, 12 uA into 25 pF). MA's only gate drive is a_out. 2 stages from the start reached 1.35 V at 2.0 us (tt) and 2.95 us (ss_cold). The rectifier now runs in 2 stages while the logic is in reset or IBIAS is absent, and the first frame decides.
+
+The first supervisor tied its switch gate's capacitor to ground and ran its pull-ups from the well, which lags VOUT by a diode, so at ss_cold VLOGIC still charged with VOUT and reached 1.19 V by 3 us. The pull-ups now run from VOUT and the capacitor goes to VOUT. An empty VOUT would also have let a charged VLOGIC drain into it through the limiter, so the detector's mirror runs from the well node.
+
+Reservoir and sag latch
+-----------------------
+
+An ungated IBIAS sink on each switch gate overrode the metered first join, and VRECT fell to 0.70 V at tt and 0.58 V at ff_hot (reservoir block deck). A device that swamps the copy while the half is far below VRECT reduced this to 0.88 V, and the rest is open. Feeding the join detector through two PMOS gated by the halves left a floating node, and the operating point stopped with "timestep too small", so the feed was reverted.
+
+The first sag latch charged the latch from the 0.2 pF crest capacitor through the fall device and never set. The second put the fall device's well on VRECT, and its junction drained the crest. The latch now charges a small trip node that drives a set device. It sets on a fall of VRECT, clears at the series trial and on an abort, and does not act under FORCE (block deck, tt).
+
+LDO under large signals
+-----------------------
+
+With 20 pF the first adaptive gate stage rang at about 2.5 MHz, from a start at 1.10 V to a peak of 1.31 V (ldo_step, tt). Above gm/Cc of the common-gate device (about 128 kHz) its source follows VOUT, so the gate integrates VOUT twice, and the outer loop's phase margin did not show it. A 1 pF capacitor from the gate to VOUT damps it.
+
+A 150 nA pull-up overshot to 1.29 V with 1 nF after a load drop (ldo_step, tt). A sense copy of the pass device now adds to the gate stage's current. Uncapped, that copy latched the stage with the pass device fully on at 250 uA and 2.4 V (ldo_ac), so it is capped at 200 nA.
+
+At 250 uA and 1.45 V the LDO once settled with VOUT at 0.36 V, where a weak start-up pull-down balanced the 600 nA pull-up (ldo_ac, tt). The pull-up is now shut while starting, and the pull-down is strong again.
+
+With thick-oxide mirrors in weak inversion, 22 to 28 of the 90 values of the ldo_dc mismatch run at tt lay outside the band, because the replica's offset current exceeded the OTA's reach of about 50 nA. A 150 nA gate stage and larger mirrors give 1.153 to 1.231 V over 30 samples.
+
+With a charged buffer, RF and bias absent and the LDO off, the buffer lost 244 uA at ff_hot (leak). After the overshoot pull-up was removed it lost 9.5 uA, then 2.2 uA and 937 nA as the limiter pull-up, the gate pull-up and xmpo were each given the pass well as their body. Of the 937 nA, 500 nA is the bench's own estimate of the logic's current while disabled.
+
+The start-up limiter with its tail on IBIAS let the cold start peak at 2.3 V, because the IBIAS pin settles in about 0.5 us (ldo_start, tt). Its tail is now biased from VREF. The limiter then trips near 1.2 V, but the loop does not take over afterwards: xc has followed VOUT up through xcc, the cascode bias vcg needs about 4 us to settle, and VOUT drifts down until the start-up pull-down acts again. The cold start still peaks at 1.43 to 1.73 V, and the start-up and overshoot rows stay open.
+
+The ldo_ac point at 10 uA and VRECT 2.4 V found no operating point at tt and ss_cold once the limiter was in, although a DC sweep of VRECT reached the regulated state there. A 10 Gohm shunt on every node lets all twelve points converge at every corner, with 74 to 90 degrees of margin.

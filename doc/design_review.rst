@@ -102,3 +102,175 @@ Second review of the plan
      - major
      - The pick runs start in the opposite configuration (2 stages at -12 dBm, 4 at 0 dBm), with the halves at a workable VRECT.
      - pick_low, pick_high (the whole bench starts each pick run in the other configuration)
+
+Review of the first landed circuit
+----------------------------------
+
+The first landed circuit was reviewed as netlists, with short decks of single blocks at tt, ss_cold and ff_hot and whole-circuit runs at points that the sign-off run does not use. The review corrected its own repair directions in R21 to R25, and the fixes below follow those corrections. The status column gives the state after the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 17 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A cold start at -10 dBm and 10 uA took 9.4 us at tt and never finished at ss_cold, because VOUT also charged VLOGIC's 20 pF and the LDO's compensation, and MA had only half of VRECT as gate drive.
+     - blocking
+     - VLOGIC joins VOUT through a limiter once VOUT is near 1.0 V. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent. The compensation capacitor still loads VOUT while starting.
+     - startup at every corner
+     - open: 6.4 to 7.4 us (startup), xcc_cold_start pending
+   * - R2
+     - In a frame at ss_cold the halves never rejoined VRECT, so the strobe compared stale halves.
+     - blocking
+     - Each switch gate sinks a 100 nA IBIAS copy gated by its hold. The join detector serves the first join only.
+     - rejoin (reservoir bench) at every corner; whole at ss_cold
+     - see rejoin
+   * - R3
+     - At 0 dBm and 120 uA 4 stages could not carry the load, VOUT and the bias collapsed, and the rest state kept 4 stages.
+     - blocking
+     - A bias-free sag latch sets 2 stages on a fall of VRECT, under the priority order of R21.
+     - pick_high at every corner, started in 4 stages
+     - see pick_high
+   * - R4
+     - VRECT overshot the clamp at +3 dBm: 2.70 V at tt, 2.91 V at ss_cold, 2.59 V at ff_hot.
+     - major
+     - Not reworked. The fine gate is now held low whenever IBIAS is absent.
+     - clamp at every corner
+     - open (clamp, bias_free_clamp)
+   * - R5
+     - In 2 stages at high power a diode saw 2.18 V against its 1.5 V rating.
+     - major
+     - Superseded by R22.
+     - diode_peak
+     - open
+   * - R6
+     - Thin-oxide devices saw more than 1.5 V.
+     - major
+     - Every IBIAS mirror of the LDO, the OTA and the bias split is thick oxide.
+     - no row yet: the largest thin-oxide terminal voltage is not printed
+     - open
+   * - R7
+     - The control overhead was 5.5 to 5.9 uA at VRECT 2.4 V, and the bench measured only at 1.8 V.
+     - major
+     - The weak switch-gate pull-ups are off once a half is near VRECT. The overhead bench measures at 1.45, 1.8 and 2.4 V.
+     - overhead
+     - see overhead
+   * - R8
+     - The buffer lost 244 uA at ff_hot with RF absent and control disabled.
+     - major
+     - The overshoot pull-up is gone, the LDO's pull-ups sit in the pass well, and the fine clamp gate is held low without IBIAS. 937 nA remain, 500 nA of them the bench's estimate of the logic.
+     - leak (stretch) at ff_hot
+     - open: 937 nA
+   * - R9
+     - The whole bench drove the halves from an ideal copy of VRECT through ideal switches until release.
+     - major
+     - The halves start from initial conditions and join through their own switches. join_step_mv is printed.
+     - whole
+     - done
+   * - R10
+     - The whole bench stopped 1.6 us after the decision, so a kept configuration that could not carry the load passed.
+     - major
+     - whole prints VRECT extrapolated to the next frame with its 12 us time constant.
+     - vrect_next (project row)
+     - see vrect_next
+   * - R11
+     - signoff's device list lacks ddnwpsub, and no pending row said so.
+     - major
+     - A 'tool:' row, with the equivalence of the isolbox stand-in and ddnwpsub kept as a test.
+     - ddnwpsub (pending, tool:); tests/test_ddnwpsub.py
+     - done
+   * - R12
+     - The project's tests passed when vlogic_min took the maximum, vout_peak the minimum, or the VOUT window started at 0.
+     - moderate
+     - Cases with a VLOGIC dip, a start-up overshoot and a VOUT excursion before the join.
+     - tests/test_post.py
+     - done
+   * - R13
+     - Figures that could be measured were not printed when a run missed.
+     - moderate
+     - post_whole and post_startup print every figure before they fail.
+     - tests/test_post.py
+     - done for whole and startup; the clamp deck still starts from 2.0 V
+   * - R14
+     - .spiceinit named the kit's path, and the corner script fell back to a path.
+     - minor
+     - .spiceinit uses $PDK_ROOT, and the corner script stops when it is unset.
+     - CI in a clean clone
+     - done
+   * - R15
+     - The flow's slew, capacitance and fanout violators were not counted.
+     - minor
+     - The flow prints each count, held to zero.
+     - flow_slew, flow_capacitance, flow_fanout
+     - done
+   * - R16
+     - The README's table came from an older commit.
+     - minor
+     - scripts/readme_table.py writes the results and CPU tables from a sign-off run (make readme).
+     - README
+     - done
+   * - R17
+     - CI took 75 minutes on 8 cores.
+     - major
+     - Whole runs of 12.35 us (15.35 us with FORCE) in place of 21.7 us, eff of two 2 us runs in place of two 16 us ramps, start-up runs of 8 us.
+     - CI wall time
+     - see the README's CPU table
+   * - R18
+     - The overshoot pull-up and the slow main loop formed a limit cycle.
+     - blocking
+     - The pull-up is gone. A sense copy of the pass device biases the gate stage, and a start-up limiter acts apart from the loop.
+     - ldo_step_band, ldo_ripple at every corner
+     - see ldo_step_band and ldo_ripple
+   * - R19
+     - After VOUT fell below 1.0 V under load the macro could stay down.
+     - blocking
+     - 2 stages without IBIAS or in reset restart the rectifier from any brown-out state.
+     - brownout_recover at every corner
+     - see brownout_recover
+   * - R20
+     - VRECT drooped 280 to 552 mV in a losing trial at tt.
+     - major
+     - The guard aborts near 0.1 V; the join at the frame's start still pulls VRECT down.
+     - droop at every corner
+     - open
+   * - R21
+     - A sag latch that sets on level breaks pick_low and the efficiency figures.
+     - blocking
+     - The latch sets on a fall, never under FORCE, and clears at each frame and on an abort. The priority order is written in cells/jamrect.sp.
+     - pick_low, eff_m6
+     - the row showing the latch clear is not built (sag_clear pending)
+   * - R22
+     - Forcing 4 stages under clamp current and the sag latch drive each other at 0 dBm and 120 uA.
+     - blocking
+     - No rule forces 4 stages under clamp current. The 2-stage clamp level near 1.5 V is not built.
+     - diode_peak at +3 dBm and 0 dBm with 120 uA
+     - open (bias_free_clamp)
+   * - R23
+     - Without the overshoot pull-up nothing met the overshoot row.
+     - blocking
+     - A start-up limiter trips near 1.2 V, armed at power-up and when EN rises, disarmed about 3 us after IBIAS arrives. The loop does not yet take over cleanly.
+     - overshoot, ldo_start_peak
+     - open
+   * - R24
+     - The CPU limit could not be met with runs of the length that the frame needs.
+     - major
+     - Shorter runs as in R17; the block rows (rejoin, ldo_step, ldo_start) run on short block benches.
+     - CI wall time
+     - see the README's CPU table
+   * - R25
+     - The drawn core could not pass LVS or extraction with its well stand-ins.
+     - blocking
+     - The core's schematic holds only kit devices. The project's extracted netlist adds each drawn well's junction capacitance, and a 'tool:' row names what the kit's deck lacks.
+     - rect_core configuration (drc, lvs, pex, core_m6); well_junctions (pending, tool:)
+     - done
+   * - R26
+     - The eff bench read 11.6 % and 10.6 % from transients.
+     - blocking for eff_m6
+     - A source holds VOUT at 1.18 V, so the pass device is fully on and the current settles within 1 us.
+     - eff_m6, eff_settled
+     - done
