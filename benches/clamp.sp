@@ -1,4 +1,4 @@
-jamrect clamp at full input power
+jamrect clamp at full input power from a cold start
 .include cells/rect_core.sp
 .include cells/ldo.sp
 .include cells/jamrect.sp
@@ -27,7 +27,8 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 * buffer, no load
 cbuf vout 0 20p
 
-.ic v(vlogic)=1.2 v(vrect)=2.0 v(xdut.half_a)=2.0 v(xdut.half_b)=2.0
+* Every node starts at 0 V, and VREF and IBIAS stay absent until VOUT passes 1.0 V, so
+* the first microseconds, before the fine clamp has its bias, are measured too.
 * section diodes, cathode to anode
 .save v(vrect) v(xdut.xcore.a_out) v(xdut.xcore.b_in)
 + v(xdut.xcore.xa.pump1) v(xdut.xcore.xa.mid) v(xdut.xcore.xa.pump2)
@@ -38,7 +39,7 @@ foreach config 0 1
   alterparam par = $config
   reset
   tran 1n 4u 0 100p
-  meas tran vrect_peak max v(vrect) from=0.5u to=4u
+  meas tran vrect_peak max v(vrect) from=0 to=4u
   echo "vrect_max = $&vrect_peak"
   let a1 = v(xdut.xcore.xa.pump1)
   let a2 = v(xdut.xcore.xa.mid) - v(xdut.xcore.xa.pump1)
@@ -49,7 +50,7 @@ foreach config 0 1
   let b3 = v(xdut.xcore.xb.pump2) - v(xdut.xcore.xb.mid)
   let b4 = v(vrect) - v(xdut.xcore.xb.pump2)
   foreach diode a1 a2 a3 a4 b1 b2 b3 b4
-    meas tran diode_peak max $diode from=0.5u to=4u
+    meas tran diode_peak max $diode from=0 to=4u
     echo "vdiode_max = $&diode_peak"
   end
   destroy all
