@@ -29,6 +29,7 @@ cbuf vout 0 20p
 
 * Every node starts at 0 V, and VREF and IBIAS stay absent until VOUT passes 1.0 V, so
 * the first microseconds, before the fine clamp has its bias, are measured too.
+
 * section diodes, cathode to anode
 .save v(vrect) v(xdut.xcore.a_out) v(xdut.xcore.b_in)
 + v(xdut.xcore.xa.pump1) v(xdut.xcore.xa.mid) v(xdut.xcore.xa.pump2)
