@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 .DEFAULT_GOAL := all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test check readme
+.PHONY: all venv gmid sim test check readme crossings
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -46,3 +46,8 @@ check: test
 # README tables from the sign-off run left in build/signoff; RUN names that run
 readme: venv
 	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect rect_core
+
+# each block's shortest bench at the crossing corners, outside CI; results in doc/crossings.rst
+crossings: all
+	signoff run crossings/crossings.toml
+	@echo "crossings: table in build/signoff/crossings/spec/table.md"
