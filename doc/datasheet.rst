@@ -59,7 +59,7 @@ Pins
 Operation
 ---------
 
-At power-up every node is at 0 V and the system's VREF and IBIAS are absent. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent, both halves are held apart, and the LDO's start-up pull-down lets VOUT follow VRECT. VLOGIC joins VOUT through a limiter once VOUT is near 1.0 V. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. The halves then join VRECT, and the first frame starts when the guard reports both halves ready. The same path restarts the macro after a brown-out, because losing IBIAS returns the rectifier to 2 stages.
+At power-up every node is at 0 V and the system's VREF and IBIAS are absent. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent, both halves are held apart, and the LDO's start-up pull-down lets VOUT follow VRECT. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. The halves then join VRECT, and the first frame starts when the guard reports both halves ready. The same path restarts the macro after a brown-out, because losing IBIAS returns the rectifier to 2 stages.
 
 Between frames a bias-free sag latch sets 2 stages when VRECT falls while in 4 stages. It never acts under FORCE, and it is cleared at the start of every frame and by an abort. The configuration follows, in this order of priority, the start-up rule, the sag latch, the controller and FORCE.
 

@@ -186,7 +186,7 @@ Cold start
 
 A switch from 2 to 4 stages at 0.9 or 1.1 V of VRECT stalled VRECT at 1.10 to 1.14 V at ss_cold, and 4 stages from the start reached only 0.63 V at ss_cold and 1.18 V at tt in 5 us (core hand decks, -10 dBm, 12 uA into 25 pF). MA's only gate drive is a_out. 2 stages from the start reached 1.35 V at 2.0 us (tt) and 2.95 us (ss_cold). The rectifier now runs in 2 stages while the logic is in reset or IBIAS is absent, and the first frame decides.
 
-The first supervisor tied its switch gate's capacitor to ground and ran its pull-ups from the well, which lags VOUT by a diode, so at ss_cold VLOGIC still charged with VOUT and reached 1.19 V by 3 us. The pull-ups now run from VOUT and the capacitor goes to VOUT. An empty VOUT would also have let a charged VLOGIC drain into it through the limiter, so the detector's mirror runs from the well node.
+A supervisor that kept VLOGIC off VOUT until VOUT neared 1.0 V and then filled it through a 3 uA limiter was built first. Its first version tied the switch gate's capacitor to ground and ran the gate pull-ups from the well, which lags VOUT by a diode, so at ss_cold VLOGIC still charged with VOUT. Moving the pull-ups and the capacitor to VOUT fixed that. The limiter and the detector's mirror sat on the switch well, though, which the two well selectors leave floating while VOUT and VLOGIC are equal. With it, the whole circuit found no operating point at tt from any node set tried, and ngspice's fallback started every run from 0 V (whole, tt, four points of the first sign-off run of this landing). The supervisor is back to its earlier switch, and VLOGIC again charges with VOUT at a cold start.
 
 Reservoir and sag latch
 -----------------------

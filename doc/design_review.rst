@@ -121,7 +121,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
    * - R1
      - A cold start at -10 dBm and 10 uA took 9.4 us at tt and never finished at ss_cold, because VOUT also charged VLOGIC's 20 pF and the LDO's compensation, and MA had only half of VRECT as gate drive.
      - blocking
-     - VLOGIC joins VOUT through a limiter once VOUT is near 1.0 V. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent. The compensation capacitor still loads VOUT while starting.
+     - The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent. A VLOGIC limiter was built and taken out again, because the whole circuit then found no operating point at tt, so VLOGIC and the compensation capacitor still load VOUT while starting.
      - startup at every corner
      - open: 6.4 to 7.4 us (startup), xcc_cold_start pending
    * - R2
