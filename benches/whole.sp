@@ -17,9 +17,9 @@ jamrect whole circuit with its controller
 .param start_par={pav < -11 ? 1 : 0}
 
 * first edge of the join, then the frame's decision about 8 us later and 1.2 us more
-* FORCE must still be high at the edge where the controller leaves reset (3.1 us).
-.param t_force={start_par ? 3.15u : 0}
-.param t_join={start_par ? 6.05u : 3.05u}
+* FORCE must still be high at the edge where the controller leaves reset (2.3 us).
+.param t_force={start_par ? 2.35u : 0}
+.param t_join={start_par ? 5.25u : 2.25u}
 .param t_stop={t_join+9.3u}
 .csparam t_stop={t_stop}
 
@@ -41,7 +41,7 @@ bload vout 0 i={iload*tanh(v(vout)/0.1)}
 * system pins
 ren rst_raw en 1k
 cen en 0 5f
-vforce force_raw 0 pwl(0 {1.2*start_par} {t_force} {1.2*start_par} {t_force+5n} 0)
+vforce force_raw 0 pwl(0 {1.2*start_par} {t_force+1n} {1.2*start_par} {t_force+6n} 0)
 rforce force_raw force 1k
 cforce force 0 5f
 vforce_par force_par_raw 0 {1.2*start_par}
