@@ -13,7 +13,7 @@ jamrect whole circuit with its controller
 .param vpk={sqrt(8*50*pav_w)}
 
 * start the sensitivity points in 2 stages under FORCE, so that their pick is a change
-* The others start in the reset state, 4 stages, as a sensor that wakes into its load.
+* The others join in 4 stages once out of reset, as a sensor that wakes into its load.
 .param start_par={pav < -11 ? 1 : 0}
 
 * first edge of the join, then the frame's decision about 8 us later and 1.2 us more

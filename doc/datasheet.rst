@@ -115,64 +115,81 @@ A change of EN, FORCE or ready takes effect at the third rising clock edge after
 Characteristics
 ---------------
 
-.. list-table:: From the sign-off run that CI made on commit 6fd75cb, schematic, at the corners tt, ss_cold and ff_hot unless named
+These figures come from the sign-off run of commit 46b535b: transistors, with the rectifier core as its extracted layout and every other block as its schematic, at the corners tt, ss_cold and ff_hot unless named. The README holds the full table of rows that a script writes from the sign-off run.
+
+.. list-table::
    :header-rows: 1
 
    * - Quantity
      - Condition
      - Value
-   * - VOUT over a frame
+   * - VOUT over the join and the frame
      - -10 dBm, 10 uA, tt
-     - 1.202 to 1.219 V
-   * - VOUT over a frame
+     - 1.192 to 1.216 V
+   * - VOUT over the join and the frame
      - -12 dBm, 2 uA, every corner
-     - 1.182 to 1.218 V
+     - 1.183 to 1.256 V
+   * - VOUT over the join and the frame
+     - -10 and 0 dBm, 2 and 10 uA, every corner
+     - 0.653 to 1.473 V: 7 of 12 points leave the band (see signoff/pending)
    * - kept configuration
      - -12 dBm, 2 uA
-     - 4 stages at tt, 2 stages at ss_cold and ff_hot
+     - 2 stages at tt and ff_hot, 4 stages at ss_cold
    * - kept configuration
-     - -10 dBm, 10 uA, tt
-     - 2 stages
+     - 0 dBm, 120 uA, started in 4 stages
+     - 2 stages at tt and ss_cold, 4 stages at ff_hot
+   * - efficiency at the most power in regulation
+     - -6 dBm, VOUT held at 1.18 V, tt
+     - 29.4 % in 2 stages (62.5 uA), 16.3 % in 4 stages (34.7 uA)
    * - cold start to within 5 %
      - -10 dBm, 20 pF, 10 uA
-     - 9.4 us at tt, 8.0 us at ff_hot, not reached in 10 us at ss_cold
+     - 7.8 us at tt, 7.9 us at ff_hot
    * - LDO phase margin
      - 0 to 250 uA, 20 pF to 1 nF, VRECT 1.45 to 2.4 V
-     - 83.9 to 89.8 degrees
+     - 74.1 to 89.9 degrees
+   * - LDO output under mismatch
+     - 10 uA, VRECT 1.45 to 2.4 V, 30 samples, tt, code 00
+     - 1.153 to 1.231 V
+   * - trim
+     - tt
+     - code 00, 4.4 mV from 1.2 V before and after trim
    * - clamp phase margin
      - 10 uA to 1 mA, 5 to 65 pF
-     - 85.4 to 110.7 degrees
+     - 85.5 to 112.0 degrees
    * - peak VRECT
-     - +3 dBm, no load
-     - 2.07 to 2.91 V
+     - +3 dBm, cold start, no load
+     - 3.29 V at tt, 3.00 V at ff_hot
+   * - control overhead
+     - VRECT 1.45, 1.8 and 2.4 V, tt
+     - 3.65, 3.88 and 5.94 uA, of which the logic 1.46 uA
    * - comparator
      - 50 mV at 1.3 and 2.5 V, 30 mismatch samples, tt
      - every decision right
    * - guard abort threshold
      - 
      - 77 to 113 mV
+   * - rejoin of a half 0.1 V low
+     - 
+     - 0.60 to 1.87 us
    * - section diode reverse current
      - 1.2 V
-     - 0.013 to 65 nA
-   * - control overhead
-     - VRECT 1.8 V, tt, controller under d_cosim with a 0.5 uA estimate (hand run of the overhead bench)
-     - 3.68 uA
-   * - logic supply current
-     - netlist of kit cells, 64 us frame, tt (hand run)
-     - 0.84 uA
+     - 0.007 to 65 nA
+   * - drawn core
+     - extracted, tt, -6 dBm into 24 kohm and 80 pF
+     - 1.491 V; 31822 um2; 673 fF of wiring and well junctions
    * - logic timing
      - routed, slow and fast Liberty, 5 % derate
-     - setup slack 19.2 ns, hold slack 0.115 ns, no route violations
+     - setup slack 19.2 ns, hold slack 0.115 ns, no route or design-rule violation
 
-The efficiency, the overhead bench with the controller's netlist, the trim code and the Verilog-A model have no figure yet.
+The Verilog-A model does not exist yet, so the efficiency over Pav and the model rows have no figure.
 
 Plots
 -----
 
 .. figure:: img/whole_m12_tt.png
 
-   VRECT, VOUT and the switches' gate net at -12 dBm and 2 uA, tt. The frame starts in 2 stages, tries 4 stages from 15.1 us and 2 stages from 17.1 us, and keeps 4 stages at 20.1 us. Made by scripts/plot.py from the whole bench's table of the sign-off run of commit 6fd75cb (schematic).
+   VRECT, VOUT and the switches' gate net at -12 dBm and 2 uA, tt. The controller holds 2 stages under FORCE from 2.3 us, the halves join at 5.3 us, the frame tries 4 stages from 11.3 us and 2 stages from 13.3 us, and keeps 2 stages. Made by scripts/plot.py from the whole bench's table of the sign-off run of commit 46b535b (extracted core).
 
 .. figure:: img/whole_m10_tt.png
 
-   The same at -10 dBm and 10 uA, tt, where the frame keeps 2 stages. Made by scripts/plot.py from the same sign-off run (schematic).
+   The same at -10 dBm and 10 uA, tt, which joins in 4 stages at 2.3 us and keeps 2 stages. Made by scripts/plot.py from the same sign-off run (extracted core).

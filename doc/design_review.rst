@@ -129,13 +129,13 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - blocking
      - Each switch gate sinks a 100 nA IBIAS copy gated by its hold. The join detector serves the first join only.
      - rejoin (reservoir bench) at every corner; whole at ss_cold
-     - see rejoin
+     - met: rejoin 0.60 to 1.87 us at every corner; the first join from empty halves is open (first_join)
    * - R3
      - At 0 dBm and 120 uA 4 stages could not carry the load, VOUT and the bias collapsed, and the rest state kept 4 stages.
      - blocking
      - A bias-free sag latch sets 2 stages on a fall of VRECT, under the priority order of R21.
      - pick_high at every corner, started in 4 stages
-     - see pick_high
+     - open: 2 stages kept at tt and ss_cold, 4 at ff_hot
    * - R4
      - VRECT overshot the clamp at +3 dBm: 2.70 V at tt, 2.91 V at ss_cold, 2.59 V at ff_hot.
      - major
@@ -159,7 +159,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - major
      - The weak switch-gate pull-ups are off once a half is near VRECT. The overhead bench measures at 1.45, 1.8 and 2.4 V.
      - overhead
-     - see overhead
+     - open: 5.94 uA at 2.4 V, 3.65 uA at 1.45 V
    * - R8
      - The buffer lost 244 uA at ff_hot with RF absent and control disabled.
      - major
@@ -177,7 +177,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - major
      - whole prints VRECT extrapolated to the next frame with its 12 us time constant.
      - vrect_next (project row)
-     - see vrect_next
+     - open: 0.70 V at ss_cold, -10 dBm, 10 uA
    * - R11
      - signoff's device list lacks ddnwpsub, and no pending row said so.
      - major
@@ -225,13 +225,13 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - blocking
      - The pull-up is gone. A sense copy of the pass device biases the gate stage, and a start-up limiter acts apart from the loop.
      - ldo_step_band, ldo_ripple at every corner
-     - see ldo_step_band and ldo_ripple
+     - open: ripple 0.35 mV at tt and ff_hot, band missed by 6 to 17 mV, no operating point at ss_cold
    * - R19
      - After VOUT fell below 1.0 V under load the macro could stay down.
      - blocking
      - 2 stages without IBIAS or in reset restart the rectifier from any brown-out state.
      - brownout_recover at every corner
-     - see brownout_recover
+     - open: VOUT ends at 1.356 V at tt
    * - R20
      - VRECT drooped 280 to 552 mV in a losing trial at tt.
      - major

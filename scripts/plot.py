@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the tables that the whole and eff benches write."""
+"""Datasheet plot from the table that the whole bench writes."""
 import argparse
 import sys
 from pathlib import Path
@@ -14,13 +14,13 @@ import measure  # noqa: E402
 
 
 def whole(folder, out, title):
-    table = measure.read_table(folder / "whole.txt", ["vout", "vrect", "vlogic", "parallel_h", "stages", "release", "stop"])
+    table = measure.read_table(folder / "whole.txt", ["vout", "vrect", "vlogic", "parallel_h", "join", "stop"])
     time_us = [t * 1e6 for t in table["x"]]
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.plot(time_us, table["vrect"], label="VRECT")
     axes.plot(time_us, table["vout"], label="VOUT")
     axes.plot(time_us, table["parallel_h"], label="parallel_h", linewidth=0.8)
-    axes.axvline(table["release"][0] * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    axes.axvline(table["join"][0] * 1e6, color="grey", linestyle=":", linewidth=0.8)
     axes.axhspan(1.14, 1.26, color="green", alpha=0.1)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
@@ -31,30 +31,13 @@ def whole(folder, out, title):
     print(f"plot: {out}", flush=True)
 
 
-def efficiency(folder, out, title):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for name, file in (("4 stages", "eff_0.txt"), ("2 stages", "eff_1.txt")):
-        table = measure.read_table(folder / file, ["vout", "load", "vrect", "power"])
-        pairs = [(load * 1e6, vout) for t, load, vout in zip(table["x"], table["load"], table["vout"]) if t >= 4e-6]
-        axes.plot([p[0] for p in pairs], [p[1] for p in pairs], label=f"VOUT, {name}")
-    axes.axhline(1.14, color="grey", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("load (uA)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"plot: {out}", flush=True)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["whole", "eff"])
     parser.add_argument("folder", type=Path, help="the run folder that holds the bench's table")
     parser.add_argument("out", type=Path)
     parser.add_argument("--title", default="")
     args = parser.parse_args()
-    (whole if args.kind == "whole" else efficiency)(args.folder, args.out, args.title)
+    whole(args.folder, args.out, args.title)
 
 
 if __name__ == "__main__":

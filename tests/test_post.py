@@ -215,3 +215,16 @@ def test_startup_prints_peak_before_failing(tmp_path):
     code, figures = run("post_startup.py", tmp_path)
     assert code != 0
     assert "vout_peak" in figures
+
+
+def test_startup_peak_is_the_overshoot(tmp_path):
+    import math
+
+    # rises to an overshoot of 1.30 V at 1 us, then settles at 1.2 V
+    x = times(1001, 10e-6)
+    vout = [min(1.3 * t / 1e-6, 1.2 + 0.1 * math.exp(-(t - 1e-6) / 0.5e-6)) for t in x]
+    write_table(tmp_path / "startup.txt", x, [vout, [2.0] * len(x), vout])
+    code, figures = run("post_startup.py", tmp_path)
+    assert code == 0
+    assert figures["vout_peak"] == [pytest.approx(1.3, abs=2e-3)]
+    assert figures["vout_end"] == [pytest.approx(1.2, abs=1e-3)]
