@@ -39,8 +39,8 @@ cbuf vout 0 20p
 foreach config 0 1
   alterparam par = $config
   reset
-  tran 1n 4u 0 100p
-  meas tran vrect_peak max v(vrect) from=0 to=4u
+  tran 1n 3u 0 100p
+  meas tran vrect_peak max v(vrect) from=0 to=3u
   echo "vrect_max = $&vrect_peak"
   let a1 = v(xdut.xcore.xa.pump1)
   let a2 = v(xdut.xcore.xa.mid) - v(xdut.xcore.xa.pump1)
@@ -51,7 +51,7 @@ foreach config 0 1
   let b3 = v(xdut.xcore.xb.pump2) - v(xdut.xcore.xb.mid)
   let b4 = v(vrect) - v(xdut.xcore.xb.pump2)
   foreach diode a1 a2 a3 a4 b1 b2 b3 b4
-    meas tran diode_peak max $diode from=0 to=4u
+    meas tran diode_peak max $diode from=0 to=3u
     echo "vdiode_max = $&diode_peak"
   end
   destroy all

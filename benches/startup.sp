@@ -33,7 +33,7 @@ rforce_par force_par 0 1k
 .save v(vout) v(vrect) v(vlogic)
 
 .control
-tran 2n 8u 0 100p
+tran 2n 6u 0 100p
 linearize v(vout) v(vrect) v(vlogic)
 wrdata startup.txt v(vout) v(vrect) v(vlogic)
 .endc
