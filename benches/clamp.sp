@@ -22,7 +22,8 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 .include benches/lib/forced.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
-.options method=trap reltol=1e-3 xtrtol=7
+* KLU, because Sparse 1.3 spends 30 times longer factoring at -40 C with no change in the result
+.options method=trap reltol=1e-3 xtrtol=7 klu
 
 * buffer, no load
 cbuf vout 0 20p

@@ -7,7 +7,8 @@ jamrect whole circuit with its controller
 .include benches/lib/controller.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
-.options method=trap reltol=1e-3 xtrtol=7
+* KLU, because Sparse 1.3 spends 30 times longer factoring at -40 C with no change in the result
+.options method=trap reltol=1e-3 xtrtol=7 klu
 
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}

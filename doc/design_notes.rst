@@ -134,6 +134,8 @@ A first hand run with VOUT forced to 1.2 V by an initial condition climbed to 1.
 
 The whole deck cost about 6 CPU-minutes a simulated microsecond (hand runs of 0.3 to 2 us at tt). ngspice cuts trtol to 1 whenever XSPICE devices are present, which halved the step, and a relative tolerance of 1e-4 halved it again. With xtrtol=7 and a relative tolerance of 1e-3 in the RF decks the local truncation error allows about 11 steps an RF cycle, and the cost is about 75 CPU-seconds a microsecond. A larger maximum step then changes nothing. See the next notes for why these decks must use the trapezoidal method at that tolerance.
 
+At ss_cold the cold-start decks cost four times as much a step as at tt: 26.6 minutes for the 6 us startup run and 24.7 minutes for the 3 us clamp run of the sign-off run on commit ee277bb. With ngspice's accounting on, a 1 us copy of the startup run made the same 37,000 Newton iterations at both corners, but Sparse 1.3 spent 173 s factoring at ss_cold against 6 s at tt. KLU factors the same matrices in a fraction of that, and the waveforms of the two solvers agree to 0.03 mV over 0.5 us at ss_cold and exactly at tt. The RF decks now select KLU. The startup run at ss_cold and -10 dBm then took 13 minutes in place of 26.6 and settled at 5.59 us (signoff sim on the working tree after ee277bb), and a 1 us copy of the whole run at tt took 56.8 s in place of 62.6 s with VOUT within 1 uV. With KLU the operating point of the cold-start deck at ss_cold meets a singular matrix at the clamp's nobias node, and ngspice's transient fallback starts the run from the same discharged state.
+
 Cold start
 ----------
 
