@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 .DEFAULT_GOAL := all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test check readme crossings
+.PHONY: all venv gmid sim test check readme crossings corner-runs
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -48,6 +48,15 @@ readme: venv
 	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect rect_core
 
 # each block's shortest bench at the crossing corners, outside CI; results in doc/crossings.rst
+# A missed row is a result of these runs, so the verdict does not stop the table.
 crossings: all
-	signoff run crossings/crossings.toml
-	@echo "crossings: table in build/signoff/crossings/spec/table.md"
+	signoff run crossings/crossings.toml || true
+	$(PYTHON) scripts/corner_table.py --run "$(RUN)" --crossings build/signoff/crossings/spec/table.md
+
+# rows that CI runs at tt only, at ss_cold and ff_hot; the README records the result
+CORNER_RUNS := build/corner_runs
+corner-runs: all
+	rm -rf $(CORNER_RUNS)
+	signoff sim signoff/jamrect.toml startup --corner ss_cold -j 2 --at pav=0,3 --out $(CORNER_RUNS)/ss_cold
+	signoff sim signoff/jamrect.toml startup --corner ff_hot -j 2 --at pav=0,3 --out $(CORNER_RUNS)/ff_hot
+	$(PYTHON) scripts/corner_table.py --run "$(RUN)" $(CORNER_RUNS)/ss_cold $(CORNER_RUNS)/ff_hot
