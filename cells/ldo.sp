@@ -20,6 +20,7 @@ xmpb pb pb vrect vrect sg13_hv_pmos w=1u l=4u
 xmps vcg pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA into the cascode stack
 xmcd vcg vcg st vss sg13_hv_nmos w=1u l=1u ; same density as xmcg, so xc sits at the level of st
 xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks' saturation
+xmpq pb su vss vss sg13_hv_nmos w=0.5u l=4u ; presets pb and vcg while starting, since IBIAS alone needs about 4 us to settle them
 
 * The OTA drives the low-impedance source xc of the common-gate device xmcg,
 * and the compensation capacitor returns VOUT's current there (Ahuja). The
@@ -109,7 +110,9 @@ xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on, 
 * Hold xc at vss while starting, because VOUT would otherwise lift it through
 * xcc, and with xc high the gate stage has no pull-down when the limiter
 * releases. VOUT therefore still charges xcc while it starts.
-xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 200 uA that a fast VOUT edge pushes through xcc, with su near 0.8 V
+xmxs xc sup vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 200 uA that a fast VOUT edge pushes through xcc
+xmxp sup sun vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xmxn sup sun vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * speed-up capacitor, so that fb follows a fast VOUT edge for the limiter
 xcfb vout fb cap_cmim w=10u l=10u ; 0.15 pF, about the OTA input and the mux on fb
@@ -128,9 +131,9 @@ xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
 * because the IBIAS pin needs about 0.5 us to settle after the system starts,
 * and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
 * pull-up holds lim high.
-xmlv lt vref vss vss sg13_hv_nmos w=10u l=1u ; about 1.5 uA at VREF 0.6 V, tt, drawn only while armed
+xmlv lt vref vss vss sg13_hv_nmos w=40u l=1u ; about 6 uA at VREF 0.6 V, tt, drawn only while armed
 xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
-xmlr lr vref ls vss sg13_hv_nmos w=9u l=0.5u ; 1.5 times xmlf
+xmlr lr vref ls vss sg13_hv_nmos w=7.5u l=0.5u ; 1.25 times xmlf
 xmlf lim fb ls vss sg13_hv_nmos w=6u l=0.5u
 xmlm lr lr vrect vrect sg13_hv_pmos w=1u l=1u
 xmlo lim lr vrect vrect sg13_hv_pmos w=1u l=1u
@@ -169,6 +172,7 @@ Cwire_lt lt vss 2f
 Cwire_tmr tmr vss 2f
 Cwire_arm arm vss 2f
 Cwire_sun sun vss 2f
+Cwire_sup sup vss 2f
 Cwire_sn sn vss 2f
 Cwire_sv sv vss 2f
 .ends ldo
