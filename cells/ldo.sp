@@ -131,14 +131,15 @@ xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
 * because the IBIAS pin needs about 0.5 us to settle after the system starts,
 * and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
 * pull-up holds lim high.
-xmlv lt vref vss vss sg13_lv_nmos w=2u l=1u ; 1 to 20 uA over the corners, drawn only while armed
+xmlv lt vref lg vss sg13_lv_nmos w=8u l=1u ; drawn only while armed
+xrlg lg vss vss rhigh w=0.5u l=11u ; 30 kohm degeneration holds the tail near 3 to 10 uA over the corners
 xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
 xmlr lrc vref ls vss sg13_lv_nmos w=7.5u l=0.5u ; 1.25 times xmlf
 xmlf limc fb ls vss sg13_lv_nmos w=6u l=0.5u
 xmlrc lr vout lrc vss sg13_hv_nmos w=4u l=0.5u ; cascodes on VOUT keep the thin-oxide pair under 1.5 V
 xmlfc lim vout limc vss sg13_hv_nmos w=4u l=0.5u
-xmlm lr lr vrect vrect sg13_hv_pmos w=1u l=1u
-xmlo lim lr vrect vrect sg13_hv_pmos w=1u l=1u
+xmlm lr lr vrect vrect sg13_hv_pmos w=2u l=0.5u
+xmlo lim lr vrect vrect sg13_hv_pmos w=2u l=0.5u
 xmlw lim vss vrect vrect sg13_hv_pmos w=0.5u l=40u ; 0.5 uA at 2.4 V, 80 nA at 1.3 V, under the tail
 xmlh1 lim arm vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmlh3 lim run vrect vrect sg13_hv_pmos w=0.5u l=0.5u
@@ -172,6 +173,7 @@ Cwire_limn limn vss 2f
 Cwire_lr lr vss 2f
 Cwire_ls ls vss 2f
 Cwire_lt lt vss 2f
+Cwire_lg lg vss 1f
 Cwire_lrc lrc vss 2f
 Cwire_limc limc vss 2f
 Cwire_tmr tmr vss 2f
