@@ -132,7 +132,7 @@ xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
 * and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
 * pull-up holds lim high.
 xmlv lt vref lg vss sg13_lv_nmos w=8u l=1u ; drawn only while armed
-xrlg lg vss vss rhigh w=0.5u l=11u ; 30 kohm degeneration holds the tail near 3 to 10 uA over the corners
+xrlg lg vss vss rhigh w=0.5u l=5.5u ; 15 kohm degeneration holds the tail near 5 to 20 uA over the corners
 xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
 xmlr lrc vref ls vss sg13_lv_nmos w=7.5u l=0.5u ; 1.25 times xmlf
 xmlf limc fb ls vss sg13_lv_nmos w=6u l=0.5u
