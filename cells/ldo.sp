@@ -154,8 +154,8 @@ xmls su limn vss vss sg13_hv_nmos w=1u l=0.5u
 * The pull-up sits in the pass well and has a series switch that is held at
 * the well while off, so that a pass gate held at a charged VOUT above VRECT
 * cannot leak back into VRECT through the pull-up.
-xmlp lp lim vrect pwell sg13_hv_pmos w=30u l=0.5u ; about 600 uA, keeps the gate with an 8 V/us VRECT ramp at low drive
-xmlq gate offw lp pwell sg13_hv_pmos w=30u l=0.5u
+xmlp lp lim vrect pwell sg13_hv_pmos w=20u l=0.5u ; about 400 uA, keeps the gate with an 8 V/us VRECT ramp at low drive
+xmlq gate offw lp pwell sg13_hv_pmos w=20u l=0.5u
 xmop offw run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
 xmon offw run vss vss sg13_hv_nmos w=0.5u l=0.5u
 
