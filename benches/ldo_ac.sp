@@ -24,6 +24,7 @@ xldo vrect vout 0 vref ibias 0 0 0 ldo
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.7}
 + v(xldo.tmr)={vrect} v(xldo.arm)=0 v(xldo.lim)={vrect} v(xldo.sun)={vrect} v(xldo.lr)={vrect-0.6} v(xldo.ls)=0.1
 + v(xldo.lt)=0 v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
++ v(xldo.sup)=0 v(xldo.lg)=0 v(xldo.lrc)=0.5 v(xldo.limc)=0.5
 
 * The loop is left closed. The return ratio is read across the amplifier's
 * inputs, fb / (vref - fb), which matches a broken loop while the pair is

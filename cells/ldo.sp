@@ -126,11 +126,12 @@ xct tmr vss cap_cmim w=13u l=13u ; 0.25 pF, trips the inverter about 3 us after 
 xmap arm tmr vrect vrect sg13_hv_pmos w=0.5u l=4u
 xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
 
-* The comparator trips 14 mV above VREF on fb (about 1.23 V on VOUT) because
-* the VREF side is 1.5 times as wide. Its tail is biased from VREF, not IBIAS,
-* because the IBIAS pin needs about 0.5 us to settle after the system starts,
-* and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
-* pull-up holds lim high.
+* The comparator trips about 8 mV above VREF on fb (about 1.215 V on VOUT)
+* because the VREF side is 1.25 times as wide. Its tail is biased from VREF, not
+* IBIAS, because the IBIAS pin needs about 0.5 us to settle after the system
+* starts, and VREF arrives within nanoseconds. The pair is thin-oxide so that
+* the tail still conducts at ss_cold from a 0.6 V gate. Without VREF the tail
+* is off and a weak pull-up holds lim high.
 xmlv lt vref lg vss sg13_lv_nmos w=8u l=1u ; drawn only while armed
 xrlg lg vss vss rhigh w=0.5u l=5.5u ; 15 kohm degeneration holds the tail near 5 to 20 uA over the corners
 xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
