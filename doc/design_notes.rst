@@ -214,13 +214,13 @@ A first attempt precharged vcg from VOUT through a PMOS switch while starting. I
 
 The start-up path now presets the loop so that the common-gate device conducts when the limiter trips. A weak device gated by su sinks pb while starting, so pb and vcg sit near their biased levels when IBIAS arrives. The hold of xc at ground is driven from a full-swing copy of su, because su alone reached only 0.6 to 0.9 V and a 4 V/us VOUT edge then lifted xc to 0.5 V through xcc. With xc held at ground until IBIAS arrives near 1.0 V, xcc carries about the charge of regulation when VOUT reaches 1.2 V. The limiter trips about 8 mV above VREF on fb, 1.215 V on VOUT. Its pair is thin-oxide, shielded by cascodes on VOUT, because the thick-oxide pair on a 0.6 V gate drew no current at ss_cold. Its tail has 15 kohm of degeneration, because without it the tail drew about 50 uA at ff_hot and the mirror collapsed, which held VOUT at 1.07 V. A 40 fF capacitor to VRECT lifts lim at power-up, when the weak pull-up alone left the limiter tripped at ss_cold. The gate pull-up is 20 um wide. At 30 um it kept the gate with VRECT at ff_hot, but at ss_cold VOUT then stayed under 1.14 V in two of the three cases.
 
-The peak is now 1.255 V at tt, 1.215 V at ss_cold and 1.286 V at ff_hot (ldo_start, schematic, every case). At ff_hot the 4 V/us case still misses. The limiter trips falsely when VREF arrives at VOUT 1.05 V, releases within about 100 ns, and a fast VRECT ramp then lifts su again through csu before the IBIAS pin has settled, so the pull-down restarts the pass device and VOUT overshoots to 1.286 V. A device on VREF that held su low made the ff_hot peak 1.282 V and the tt peak 1.261 V (hand runs), and was dropped. The row ldo_start_peak still misses at ff_hot after these attempts. VOUT also settles slowly after the limiter disarms, because the outer loop slews at the OTA's current over xcc (about 5 mV/us): 1.142 V at 7.6 us at ss_cold in the 4 V/us case, and 1.18 to 1.25 V at tt.
+The peak is now 1.255 V at tt, 1.215 V at ss_cold and 1.286 V at ff_hot (ldo_start, schematic, every case). At ff_hot the 4 V/us case still misses. The limiter trips falsely when VREF arrives at VOUT 1.05 V, releases within about 100 ns, and a fast VRECT ramp then lifts su again through csu before the IBIAS pin has settled, so the pull-down restarts the pass device and VOUT overshoots to 1.286 V. A device on VREF that held su low made the ff_hot peak 1.282 V and the tt peak 1.261 V, and a 75 fF capacitor from lim to VRECT, meant to outlast the comparator's turn-on glitch, made it 1.296 V (hand runs, 4 V/us). Both were dropped. The row ldo_start_peak still misses at ff_hot after these attempts. VOUT also settles slowly after the limiter disarms, because the outer loop slews at the OTA's current over xcc (about 5 mV/us): 1.142 V at 7.6 us at ss_cold in the 4 V/us case, and 1.18 to 1.25 V at tt.
 
 The ldo_ac points at 10 uA and VRECT 2.4 V at ss_cold (20 pF and 1 nF) no longer find an operating point with these start-up devices. ngspice falls back to a transient operating point, which ends at 1.38 V and 1.76 V, and those two points print no or a false margin. Node sets at the regulated solution of the earlier circuit, a 1 Tohm or 1 Gohm shunt, no shunt, and reverting each new device alone (the pb preset, the full-swing hold, the wider tail, the thin-oxide pair) did not bring it back. The other ten points give 73.8 to 89.9 degrees at ss_cold, and all twelve give 76.0 to 89.8 degrees at tt and 79.1 to 89.7 degrees at ff_hot (ldo_ac, schematic).
 
 The ldo_ac point at 10 uA and VRECT 2.4 V found no operating point at tt and ss_cold once the limiter was in, although a DC sweep of VRECT reached the regulated state there. A 10 Gohm shunt on every node lets all twelve points converge at every corner, with 74 to 90 degrees of margin.
 
-The ldo_step runs after the start-up changes give 1.1219 to 1.2583 V with 20 pF and 1.1416 to 1.2655 V with 1 nF at tt, with 0.36 and 0.34 mV of ripple (ldo_step, schematic). Both bands are unchanged from before the changes, so the load and VRECT steps still leave the band by 18 mV low and 6 mV high. The start-up work left no time for the fast path of the loop, and ldo_step was not run at ss_cold or ff_hot.
+The ldo_step runs after the start-up changes give 1.1219 to 1.2583 V with 20 pF and 1.1416 to 1.2655 V with 1 nF at tt, with 0.36 and 0.34 mV of ripple (ldo_step, schematic). With 20 pF they give 1.1267 to 1.2593 V at ss_cold and 1.1218 to 1.2594 V at ff_hot, with 0.29 and 0.36 mV of ripple. The bands are unchanged from before the changes, so the load and VRECT steps still leave the band by 13 to 18 mV low and 6 mV high. The node sets of the limiter's new nodes let the ss_cold deck find its operating point again. The start-up work left no time for the fast path of the loop, and ldo_step with 1 nF was not run at ss_cold or ff_hot.
 
 Leakage into VOUT
 -----------------
