@@ -227,5 +227,7 @@ Leakage into VOUT
 
 In the whole circuit at ff_hot, 0 dBm and 2 uA, VOUT rose to 1.473 V. A DC run of the LDO alone at ff_hot, with VREF and IBIAS present and VOUT held at 1.30 V and at 1.47 V, shows the LDO drawing 1.50 uA and 1.70 uA from VOUT at VRECT 2.4, 2.7 and 3.0 V (hand deck). The divider takes most of it, and the pass gate rests 40 to 70 mV below VRECT. The LDO therefore does not push current into VOUT at ff_hot, and the rise comes from another path or from the start-up overshoot of the old limiter, which the 2 uA load and the divider drain at only about 0.1 V/us. The whole bench was not run.
 
+The mismatch run after the start-up changes gives 1.167 to 1.234 V over 30 samples, with a sigma of 17.4 mV (ldo_dc, tt, 30 samples, schematic).
+
 The leak bench at ff_hot still finds no operating point ("Transient op failed, timestep too small", leak, ff_hot) after the start-up changes. It was not mended.
 
