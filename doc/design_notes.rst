@@ -222,6 +222,8 @@ The ldo_ac points at 10 uA and VRECT 2.4 V at ss_cold (20 pF and 1 nF) no longer
 
 The ldo_ac point at 10 uA and VRECT 2.4 V found no operating point at tt and ss_cold once the limiter was in, although a DC sweep of VRECT reached the regulated state there. A 10 Gohm shunt on every node lets all twelve points converge at every corner, with 74 to 90 degrees of margin.
 
+After the limiter and bias preset changes the same two ldo_ac points at ss_cold (10 uA, VRECT 2.4 V, 20 pF and 1 nF) again found no operating point, and ngspice's transient fallback ended at VOUT 1.76 V with 26 degrees. A DC sweep of VRECT from 1.45 to 2.4 V reaches the regulated state there without trouble, and node sets on every node from its end converge at once. Of those, the one that matters is the IBIAS pin, at 0.68 V at ss_cold: started at 0 V, Newton's first steps leave the mirrors off. ldo_ac now also sets the IBIAS pin, the limiter's nodes and the OTA's inner nodes at the levels of that sweep, and all 36 points converge with 73.8 to 89.9 degrees (ldo_ac at tt, ss_cold and ff_hot).
+
 The ldo_step runs after the start-up changes give 1.1219 to 1.2583 V with 20 pF and 1.1416 to 1.2655 V with 1 nF at tt, with 0.36 and 0.34 mV of ripple (ldo_step, schematic). With 20 pF they give 1.1267 to 1.2593 V at ss_cold and 1.1218 to 1.2594 V at ff_hot, with 0.29 and 0.36 mV of ripple. The bands are unchanged from before the changes, so the load and VRECT steps still leave the band by 13 to 18 mV low and 6 mV high. The node sets of the limiter's new nodes let the ss_cold deck find its operating point again. The start-up work left no time for the fast path of the loop, and ldo_step with 1 nF was not run at ss_cold or ff_hot.
 
 Leakage into VOUT
