@@ -16,15 +16,17 @@ jamrect whole circuit with its controller
 * The others join in 4 stages once out of reset, as a sensor that wakes into its load.
 .param start_par={pav < -11 ? 1 : 0}
 
-* first edge of the join, then the frame's decision about 8 us later and 1.2 us more
+* first edge of the join, then the frame's decision and about 1 us more
+* After a start in 2 stages the guard reports ready about 3.5 us after the join, so the
+* decision falls about 11 us after it (whole, tt, -12 dBm, 2 uA).
 * FORCE must still be high at the edge where the controller leaves reset (2.3 us).
 .param t_force={start_par ? 2.35u : 0}
 .param t_join={start_par ? 5.25u : 2.25u}
-.param t_stop={t_join+9.3u}
+.param t_stop={t_join+(start_par ? 11.5u : 9.3u)}
 .csparam t_stop={t_stop}
 
 * settled VRECT of the starting configuration, from earlier runs of this deck
-.param vrect_guess={start_par ? 1.6 : (pav > -3 ? (iload > 50u ? 1.5 : 2.4) : (iload > 5u ? 2.2 : 2.4))}
+.param vrect_guess={start_par ? 1.9 : (pav > -3 ? (iload > 50u ? 1.5 : 2.4) : (iload > 5u ? 2.2 : 2.4))}
 
 * antenna and matching network
 vant src 0 dc 0 sin(0 {vpk} 868meg)
@@ -56,13 +58,17 @@ vmark_stop mark_stop 0 {t_stop}
 * their own switches. VOUT and the LDO find their operating point from node sets. The
 * shifters' state is undefined at DC while VLOGIC is absent, so the operating point
 * starts with VLOGIC up, as in the settled macro.
-.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess}
+* The sag latch has a set solution at DC, which the ss_cold operating point found, so
+* it starts clear, as a cold start leaves it.
+.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess} v(xdut.sag)=0
 .nodeset v(vout)=1.2 v(xdut.xldo.gate)={vrect_guess-0.9} v(xdut.xldo.pwell)={vrect_guess}
 .save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
+.save v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
 
 .control
 tran 2n $&t_stop 0 100p
-linearize v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
-wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
+linearize v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop) v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
+wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop) v(xdut.sag)
+wrdata frame.txt v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
 .endc
 .end

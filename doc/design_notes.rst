@@ -195,6 +195,14 @@ An ungated IBIAS sink on each switch gate overrode the metered first join, and V
 
 The first sag latch charged the latch from the 0.2 pF crest capacitor through the fall device and never set. The second put the fall device's well on VRECT, and its junction drained the crest. The latch now charges a small trip node that drives a set device. It sets on a fall of VRECT, clears at the series trial and on an abort, and does not act under FORCE (block deck, tt).
 
+At ss_cold, -10 dBm and 10 uA the whole run kept 2 stages and VOUT fell to 0.653 V (whole, extracted core, sign-off run of this landing). The frame was not at fault. The latch has a set solution at DC, and the bench's operating point landed on it, so the rectifier ran in 2 stages from time 0. The parallel clamp level then pulled VRECT from 2.2 V to 0.99 V and both halves with it within 0.25 us, VOUT followed, and the logic never left reset (whole, ss_cold, same point, with the latch and the halves saved). The whole bench now starts the latch clear by an initial condition, as a cold start leaves it through its 37 fF capacitor.
+
+The same run showed that the latch could set outside 4 stages. The crest node kept the peak of an earlier 4-stage run, so the lower VRECT of a parallel trial charged the trip node, and a series configuration kept at the decision was then overridden at once. In a block deck of the latch at tt (VRECT 2.2 V, a series trial to 2.3 V, a parallel trial at 1.5 V, then series kept) the latch set in the parallel trial and held 2 stages after the decision. The crest is now brought down to VRECT whenever 2 stages are selected, through a PMOS whose gate swings to the crest itself, so it is off for any fall in 4 stages. The trip node is emptied in 2 stages, and the set device acts only while the holds are free. The same block deck now leaves the latch clear after the decision at tt and ss_cold. A first version that parked the crest at ground fought the crest diode, which then drew current from VRECT, and a second with its gate on series_h drained the crest during a genuine sag in 4 stages, so neither was kept.
+
+In the same block deck a fast fall of VRECT (0.8 V in 50 ns) lifted nobias_h to 1.37 V for 1.1 us and selected 2 stages. The 400 um pull-up's channel charge leaves through its drain. The IBIAS copy that holds nobias_h low is now four units wide, which costs no current because the pull-up sets it, and the glitch now lasts 0.27 us.
+
+The whole bench did not save the latch, so the sign-off runs could not say whether it had ever set. The bench now writes it, and post_whole.py prints sag_set (1 if the latch was set at any time of the run), held at 0 by the project rows sag_clear and sag_clear_sens.
+
 LDO under large signals
 -----------------------
 
