@@ -4,7 +4,7 @@
 
 * rectifier and reservoir
 xcore rfin vrect vss parallel_h series_h rect_core
-xreservoir vrect half_a half_b vss hold_a_h hold_b_h ibias reservoir
+xreservoir vrect half_a half_b vss hold_a_h hold_b_h ibias abort_h reservoir
 xguard vrect half_a half_b vss guard_en_h abort_h ready_h guard
 xclamp vrect vss vref ibias_clamp parallel_h clamp
 
@@ -71,15 +71,12 @@ xp_free_a free_h hold_a_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
 xp_free_b free_h hold_b_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
 
 * series_h is low for 2 stages: pick, reset, no IBIAS, or the sag latch while free
-* Delay the controller's configuration edges behind its hold edges. A switch between
-* configurations moves about 4 pC between VRECT and the stage capacitors, and the half that
-* is about to be held must not take part in it.
-xn_cfg_pick series_h pick_h vss vss sg13_hv_nmos w=0.3u l=80u ; weak, MC turns on about 0.2 us after the pick
+xn_cfg_pick series_h pick_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xn_cfg_reset series_h resetting_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xn_cfg_nobias series_h nobias_h vss vss sg13_hv_nmos w=0.6u l=0.45u
 xn_cfg_sag series_h sag cfg_s vss sg13_hv_nmos w=1.2u l=0.45u ; two in series, twice as wide
 xn_cfg_free cfg_s free_h vss vss sg13_hv_nmos w=1.2u l=0.45u
-xp_cfg_pick series_h pick_h cfg_p1 vrect sg13_hv_pmos w=0.3u l=10u ; weak, MC turns off about 0.2 us after the pick
+xp_cfg_pick series_h pick_h cfg_p1 vrect sg13_hv_pmos w=3u l=0.4u ; four in series, drives MC and the clamp select
 xp_cfg_reset cfg_p1 resetting_h cfg_p2 vrect sg13_hv_pmos w=3u l=0.4u
 xp_cfg_nobias cfg_p2 nobias_h cfg_p3 vrect sg13_hv_pmos w=3u l=0.4u
 xp_cfg_sag cfg_p3 sag vrect vrect sg13_hv_pmos w=3u l=0.4u

@@ -163,6 +163,10 @@ That bench held both halves at VRECT through ideal switches until release, which
 
 A first run of that bench with VOUT also set by an initial condition rose to 1.77 V within 0.2 us (whole, tt, -10 dBm, 10 uA), because the LDO's nodes started far from the state that regulates. The oscillation between the overshoot pull-up and the main loop then kept VOUT between 1.10 and 1.27 V. VOUT and the LDO now start from node sets, and the same run stays within 1.188 to 1.205 V from the join to the end.
 
+At -12 dBm the runs started in 2 stages ended at 14.55 us, before the decision (whole, tt, -12 dBm, 2 uA, extracted core). The halves started at 1.6 V while VRECT in 2 stages had risen to 2.05 V, so the join pulled VRECT down by 0.27 V and the guard reported ready only 3.5 us after the join. The series trial then ran from 11.3 us, the strobe fell at 15.3 us and the configuration was kept at 16.3 us, so the sign-off figure of 2 stages was the parallel trial still running. These runs now end 11.5 us after the join, and the halves start at 1.9 V, which made the join step -57 mV (same point).
+
+With the bench's initial state set on the sag latch, the operating point at ss_cold failed and ngspice started the run from 0 V (whole, ss_cold, -10 dBm, 10 uA). In 4 stages the core's inner nodes sit between reverse-biased diodes whose leakage is in the fA range at -40 C. The bench now also starts those nodes on the steps of the starting configuration, and the operating point converges in 4 stages at ss_cold. The brown-out bench starts the same way.
+
 Control overhead
 ----------------
 
@@ -200,6 +204,10 @@ At ss_cold, -10 dBm and 10 uA the whole run kept 2 stages and VOUT fell to 0.653
 The same run showed that the latch could set outside 4 stages. The crest node kept the peak of an earlier 4-stage run, so the lower VRECT of a parallel trial charged the trip node, and a series configuration kept at the decision was then overridden at once. In a block deck of the latch at tt (VRECT 2.2 V, a series trial to 2.3 V, a parallel trial at 1.5 V, then series kept) the latch set in the parallel trial and held 2 stages after the decision. The crest is now brought down to VRECT whenever 2 stages are selected, through a PMOS whose gate swings to the crest itself, so it is off for any fall in 4 stages. The trip node is emptied in 2 stages, and the set device acts only while the holds are free. The same block deck now leaves the latch clear after the decision at tt and ss_cold. A first version that parked the crest at ground fought the crest diode, which then drew current from VRECT, and a second with its gate on series_h drained the crest during a genuine sag in 4 stages, so neither was kept.
 
 In the same block deck a fast fall of VRECT (0.8 V in 50 ns) lifted nobias_h to 1.37 V for 1.1 us and selected 2 stages. The 400 um pull-up's channel charge leaves through its drain. The IBIAS copy that holds nobias_h low is now four units wide, which costs no current because the pull-up sets it, and the glitch now lasts 0.27 us.
+
+In the run that reached the decision at -12 dBm, the logic still kept 2 stages: at the strobe half A stood at 1.911 V and half B at 1.917 V, although the series trial had raised A by 46 mV against 11 mV for the parallel trial (whole, tt, -12 dBm, 2 uA). Half A was not held when the trial changed. Half B's switch opened within about 0.1 us of edge 2, before A's switch had closed, and the switch from 4 to 2 stages took about 4 pC from VRECT into the stage capacitors. Half A followed VRECT down by 0.12 V before it was held. A first attempt delayed the configuration edges by about 0.2 us behind the holds with weak pick devices on series_h (block deck of the configuration net, tt, ss_cold and ff_hot). In the whole run it did not help, since A's hold itself came about 0.7 us late, and the slow edge left MC and MA on together and doubled the charge moved, so it was taken out. The pick at -12 dBm stays open.
+
+An abort rejoined the held half only at the IBIAS ramp of its switch gate, which takes about 2 us, while the parallel clamp or the load kept taking VRECT down. The abort now also pulls both switch gates down directly in the reservoir, so the held half props VRECT up at once. The rejoin row is unchanged at 1.09 us (reservoir, tt).
 
 The whole bench did not save the latch, so the sign-off runs could not say whether it had ever set. The bench now writes it, and post_whole.py prints sag_set (1 if the latch was set at any time of the run), held at 0 by the project rows sag_clear and sag_clear_sens.
 
