@@ -17,12 +17,12 @@ jamrect whole circuit with its controller
 .param start_par={pav < -11 ? 1 : 0}
 
 * first edge of the join, then the frame's decision and about 1 us more
-* After a start in 2 stages the guard reports ready about 3.5 us after the join, so the
-* decision falls about 11 us after it (whole, tt, -12 dBm, 2 uA).
+* The guard reports ready up to 5 us after the join, so the configuration is kept about
+* 10 to 11 us after it (whole, tt, -12 dBm, 2 uA and ss_cold, -10 dBm, 10 uA).
 * FORCE must still be high at the edge where the controller leaves reset (2.3 us).
 .param t_force={start_par ? 2.35u : 0}
 .param t_join={start_par ? 5.25u : 2.25u}
-.param t_stop={t_join+(start_par ? 11.5u : 9.3u)}
+.param t_stop={t_join+11.5u}
 .csparam t_stop={t_stop}
 
 * settled VRECT of the starting configuration, from earlier runs of this deck

@@ -163,7 +163,9 @@ That bench held both halves at VRECT through ideal switches until release, which
 
 A first run of that bench with VOUT also set by an initial condition rose to 1.77 V within 0.2 us (whole, tt, -10 dBm, 10 uA), because the LDO's nodes started far from the state that regulates. The oscillation between the overshoot pull-up and the main loop then kept VOUT between 1.10 and 1.27 V. VOUT and the LDO now start from node sets, and the same run stays within 1.188 to 1.205 V from the join to the end.
 
-At -12 dBm the runs started in 2 stages ended at 14.55 us, before the decision (whole, tt, -12 dBm, 2 uA, extracted core). The halves started at 1.6 V while VRECT in 2 stages had risen to 2.05 V, so the join pulled VRECT down by 0.27 V and the guard reported ready only 3.5 us after the join. The series trial then ran from 11.3 us, the strobe fell at 15.3 us and the configuration was kept at 16.3 us, so the sign-off figure of 2 stages was the parallel trial still running. These runs now end 11.5 us after the join, and the halves start at 1.9 V, which made the join step -57 mV (same point).
+At -12 dBm the runs started in 2 stages ended at 14.55 us, before the decision (whole, tt, -12 dBm, 2 uA, extracted core). The halves started at 1.6 V while VRECT in 2 stages had risen to 2.05 V, so the join pulled VRECT down by 0.27 V and the guard reported ready only 3.5 us after the join. The series trial then ran from 11.3 us, the strobe fell at 15.3 us and the configuration was kept at 16.3 us, so the sign-off figure of 2 stages was the parallel trial still running. These runs now end 11.5 us after the join, and the halves start at 1.9 V, which made the join step -57 mV (same point). The runs started in 4 stages also ended before the keep. At ss_cold, -10 dBm and 10 uA ready came at 7.5 us, the strobe at 11.5 us and the run ended at 11.55 us, so every whole run now ends 11.5 us after the join.
+
+With the latch and the core started in 4 stages, that point held VOUT within 1.155 to 1.243 V, VLOGIC above 1.155 V and VRECT heading for 1.89 V, and the latch never set (whole, ss_cold, -10 dBm, 10 uA, extracted core, against 0.653 V before). With the abort rejoin in place, ff_hot at 0 dBm and 2 uA gave VOUT of 1.140 to 1.260 V against 1.473 V, and a droop of 483 mV against 586 mV, and the latch stayed clear (whole, ff_hot, 0 dBm, 2 uA, extracted core). Both runs ended before the keep, and neither had the changes of the configuration net taken out.
 
 With the bench's initial state set on the sag latch, the operating point at ss_cold failed and ngspice started the run from 0 V (whole, ss_cold, -10 dBm, 10 uA). In 4 stages the core's inner nodes sit between reverse-biased diodes whose leakage is in the fA range at -40 C. The bench now also starts those nodes on the steps of the starting configuration, and the operating point converges in 4 stages at ss_cold. The brown-out bench starts the same way.
 
