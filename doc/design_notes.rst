@@ -165,7 +165,7 @@ A first run of that bench with VOUT also set by an initial condition rose to 1.7
 
 At -12 dBm the runs started in 2 stages ended at 14.55 us, before the decision (whole, tt, -12 dBm, 2 uA, extracted core). The halves started at 1.6 V while VRECT in 2 stages had risen to 2.05 V, so the join pulled VRECT down by 0.27 V and the guard reported ready only 3.5 us after the join. The series trial then ran from 11.3 us, the strobe fell at 15.3 us and the configuration was kept at 16.3 us, so the sign-off figure of 2 stages was the parallel trial still running. These runs now end 11.5 us after the join, and the halves start at 1.9 V, which made the join step -57 mV (same point). The runs started in 4 stages also ended before the keep. At ss_cold, -10 dBm and 10 uA ready came at 7.5 us, the strobe at 11.5 us and the run ended at 11.55 us, so every whole run now ends 11.5 us after the join.
 
-With the latch and the core started in 4 stages, that point held VOUT within 1.155 to 1.243 V, VLOGIC above 1.155 V and VRECT heading for 1.89 V, and the latch never set (whole, ss_cold, -10 dBm, 10 uA, extracted core, against 0.653 V before). With the abort rejoin in place, ff_hot at 0 dBm and 2 uA gave VOUT of 1.140 to 1.260 V against 1.473 V, and a droop of 483 mV against 586 mV, and the latch stayed clear (whole, ff_hot, 0 dBm, 2 uA, extracted core). Both runs ended before the keep, and neither had the changes of the configuration net taken out.
+With the latch and the core started in 4 stages, that point held VOUT within 1.155 to 1.243 V, VLOGIC above 1.155 V and VRECT heading for 1.89 V, and the latch never set (whole, ss_cold, -10 dBm, 10 uA, extracted core, against 0.653 V before). With the abort rejoin in place, ff_hot at 0 dBm and 2 uA gave VOUT of 1.140 to 1.260 V against 1.473 V, and a droop of 483 mV against 586 mV, and the latch stayed clear (whole, ff_hot, 0 dBm, 2 uA, extracted core). Both runs ended before the keep. The ss_cold run still had the delayed configuration edges, and the ff_hot run had the original ones.
 
 With the bench's initial state set on the sag latch, the operating point at ss_cold failed and ngspice started the run from 0 V (whole, ss_cold, -10 dBm, 10 uA). In 4 stages the core's inner nodes sit between reverse-biased diodes whose leakage is in the fA range at -40 C. The bench now also starts those nodes on the steps of the starting configuration, and the operating point converges in 4 stages at ss_cold. The brown-out bench starts the same way.
 
