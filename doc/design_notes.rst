@@ -119,7 +119,21 @@ The coarse clamp, with 22 Mohm and a large mirror gate, took 10 to 18 us to resp
 
 The hold-down of the start-up node and the disable of the coarse clamp were each overpowered, by the current coupled in a 1 mA step at tt and by the coarse loop at ff_hot. Both are now driven from the IBIAS pin.
 
-The coarse clamp alone holds VRECT at 2.33 to 2.42 V at tt, but at about 2.95 V at ss_cold and about 1.8 V at ff_hot, where it also draws 18.6 mA at 2.0 V. It is still open.
+The coarse clamp alone holds VRECT at 2.33 to 2.42 V at tt, but at about 2.95 V at ss_cold and about 1.8 V at ff_hot, where it also draws 18.6 mA at 2.0 V.
+
+That stack of four drops at about 1 nA moved by about 0.15 V a drop between the corners, and VRECT peaked at 3.29 V at tt, 3.13 V at ss_cold and 3.00 V at ff_hot in the clamp deck (+3 dBm, cold start). The coarse shunt's gate now sits one sense diode below VRECT, with a 0.49 Mohm rhigh to ground. The trip current is then one threshold over that resistor, about 1 uA, and the resistor's temperature coefficient follows the threshold's, so the level at 1 mA moves only from 1.83 V (ff_hot) to 2.0 V (ss_cold) in DC sweeps of the cell. A 0.38 pF capacitor from VRECT lets the gate follow a fast start-up edge. The coarse clamp needs no bias, because the rectifier is always in 2 stages while IBIAS is absent, and it is switched off in 4 stages by opening the sense path, which leaves 20 to 50 nA. With a 3 mA step into 25 pF the cell alone peaks at 2.12, 2.19 and 2.06 V at tt, ss_cold and ff_hot.
+
+A first version held the coarse gate to ground in 4 stages without opening the sense path, and the cell then drew 11 uA at 1.5 V and 40 uA at 2.4 V in series (DC sweep, tt).
+
+In the clamp deck (+3 dBm, cold start, extracted core) VRECT now peaks at 1.773 V at tt, 1.882 V at ss_cold and 1.653 V at ff_hot, against the specification's 2.5 V. The price is a softer onset in 2 stages: 2.3 uA at 1.2 V and 20 uA at 1.4 V at ff_hot, which the rectifier also loses in a biased parallel configuration below the fine clamp's level.
+
+The fine clamp's parallel level is now 1.5 V (tap at 0.4 of VRECT), so that in 2 stages the diodes see about half of 1.5 V plus their drop. With the coarse clamp beside it, clamp_ac gives 88.3, 83.6 and 87.8 degrees at tt, ss_cold and ff_hot at its worst point (65 pF, 10 uA, schematic). In the clamp deck the supervisor does not release the reset within 3 us, so the run ends in 2 stages at every corner, and both settings of the controller gave the same figures at tt. The deck now makes one run. Its section diodes see up to 1.527 V at tt, 1.674 V at ss_cold and 1.400 V at ff_hot over the last microsecond (diode_peak, against 1.5 V), because VRECT still sits at the coarse level. Although VREF and IBIAS arrive once VOUT passes 1.0 V, the fine clamp's integrator starts from a gate at 0 V with a 10 nA tail and moves it by about 5 mV/us. In a hand deck of the cell (0.5 mA into 25 pF, bias from 1 us), VRECT stayed at 1.82 V (tt) and 1.93 V (ss_cold) up to 3 us.
+
+Tying the fine gate to the coarse gate while IBIAS is absent, so that the integrator would start from the gate voltage of the present shunt current, was tried in that hand deck. The 1.5 pF of the fine gate's capacitor then adds to the coarse gate's feed-forward, and a start-up edge held VRECT near 1.0 V for more than 2 us at tt and ss_cold. It was reverted.
+
+The largest voltage across any thin-oxide device during the +3 dBm cold start (thin_oxide_max) is 1.540 V at tt and 1.400 V at ff_hot, both on a section diode, and 2.006 V at ss_cold between the well and the gate of the supervisor's switch xmsw, where VOUT overshoots to 1.874 V (clamp deck, extracted core). The deck lists every sg13_lv device of the flattened netlist by its terminal pairs, written by scripts/thin_oxide_pairs.py.
+
+The clamp deck costs about 4.7 CPU-minutes at tt and 17 at ss_cold for its 3 us. Short runs of 0.3 us took 33 s at tt and 122 s at ss_cold with the same Newton work (17106 and 17186 iterations over about 4300 time points). Device evaluation grew only from 27 s to 37 s, but the matrix factorisation grew from 3.1 s to 77.7 s. The slow corner is therefore set by the sparse LU factorisation of the cold circuit, not by Newton iterations in one device.
 
 Sign-off device list
 --------------------
