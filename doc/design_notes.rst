@@ -127,7 +127,7 @@ A first version held the coarse gate to ground in 4 stages without opening the s
 
 In the clamp deck (+3 dBm, cold start, extracted core) VRECT now peaks at 1.773 V at tt, 1.882 V at ss_cold and 1.653 V at ff_hot, against the specification's 2.5 V. The price is a softer onset in 2 stages: 2.3 uA at 1.2 V and 20 uA at 1.4 V at ff_hot, which the rectifier also loses in a biased parallel configuration below the fine clamp's level.
 
-The fine clamp's parallel level is now 1.5 V (tap at 0.4 of VRECT), so that in 2 stages the diodes see about half of 1.5 V plus their drop. With the coarse clamp beside it, clamp_ac gives 88.3, 83.6 and 87.8 degrees at tt, ss_cold and ff_hot at its worst point (65 pF, 10 uA, schematic). In the clamp deck the supervisor does not release the reset within 3 us, so the run ends in 2 stages at every corner, and both settings of the controller gave the same figures at tt. The deck now makes one run. Its section diodes see up to 1.527 V at tt, 1.674 V at ss_cold and 1.400 V at ff_hot over the last microsecond (diode_peak, against 1.5 V), because VRECT still sits at the coarse level. Although VREF and IBIAS arrive once VOUT passes 1.0 V, the fine clamp's integrator starts from a gate at 0 V with a 10 nA tail and moves it by about 5 mV/us. In a hand deck of the cell (0.5 mA into 25 pF, bias from 1 us), VRECT stayed at 1.82 V (tt) and 1.93 V (ss_cold) up to 3 us.
+The fine clamp's parallel level is now 1.5 V (tap at 0.4 of VRECT), so that in 2 stages the diodes see about half of 1.5 V plus their drop. With the coarse clamp beside it, clamp_ac gives 88.3, 83.6 and 87.8 degrees at tt, ss_cold and ff_hot at its worst point (65 pF, 10 uA, schematic). Its operating points show two faults that are still open. At ff_hot and 10 uA in parallel VRECT sits at 1.346 V, because the coarse clamp's soft onset takes the current below the fine level. At ff_hot and 1 mA in series the operating point lands at VRECT 18.19 V, which no check rejects. In the clamp deck the supervisor does not release the reset within 3 us, so the run ends in 2 stages at every corner, and both settings of the controller gave the same figures at tt. The deck now makes one run. Its section diodes see up to 1.527 V at tt, 1.674 V at ss_cold and 1.400 V at ff_hot over the last microsecond (diode_peak, against 1.5 V), because VRECT still sits at the coarse level. Although VREF and IBIAS arrive once VOUT passes 1.0 V, the fine clamp's integrator starts from a gate at 0 V with a 10 nA tail and moves it by about 5 mV/us. In a hand deck of the cell (0.5 mA into 25 pF, bias from 1 us), VRECT stayed at 1.82 V (tt) and 1.93 V (ss_cold) up to 3 us.
 
 Tying the fine gate to the coarse gate while IBIAS is absent, so that the integrator would start from the gate voltage of the present shunt current, was tried in that hand deck. The 1.5 pF of the fine gate's capacitor then adds to the coarse gate's feed-forward, and a start-up edge held VRECT near 1.0 V for more than 2 us at tt and ss_cold. It was reverted.
 
