@@ -59,4 +59,6 @@ corner-runs: all
 	rm -rf $(CORNER_RUNS)
 	signoff sim signoff/jamrect.toml startup --corner ss_cold -j 2 --at pav=0,3 --out $(CORNER_RUNS)/ss_cold
 	signoff sim signoff/jamrect.toml startup --corner ff_hot -j 2 --at pav=0,3 --out $(CORNER_RUNS)/ff_hot
-	$(PYTHON) scripts/corner_table.py --run "$(RUN)" $(CORNER_RUNS)/ss_cold $(CORNER_RUNS)/ff_hot
+	signoff sim signoff/jamrect.toml brownout --corner ss_cold --out $(CORNER_RUNS)/brownout_ss_cold
+	signoff sim signoff/jamrect.toml brownout --corner ff_hot --out $(CORNER_RUNS)/brownout_ff_hot
+	$(PYTHON) scripts/corner_table.py --run "$(RUN)" $(CORNER_RUNS)/ss_cold $(CORNER_RUNS)/ff_hot $(CORNER_RUNS)/brownout_ss_cold $(CORNER_RUNS)/brownout_ff_hot
