@@ -13,16 +13,15 @@ jamrect whole circuit with its controller
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
 
-* start the sensitivity points in 2 stages under FORCE, so that their pick is a change
-* The others join in 4 stages once out of reset, as a sensor that wakes into its load.
+* start the sensitivity points at the level that 2 stages settle at, so that their pick
+* of 4 stages is made while VRECT still rises. Every run joins in 4 stages once out of
+* reset, as a sensor that wakes into its load.
 .param start_par={pav < -11 ? 1 : 0}
 
 * first edge of the join, then the frame's decision and about 1 us more
 * The guard reports ready up to 5 us after the join, so the configuration is kept about
 * 10 to 11 us after it (whole, tt, -12 dBm, 2 uA and ss_cold, -10 dBm, 10 uA).
-* FORCE must still be high at the edge where the controller leaves reset (2.3 us).
-.param t_force={start_par ? 2.35u : 0}
-.param t_join={start_par ? 5.25u : 2.25u}
+.param t_join=2.25u
 .param t_stop={t_join+11.5u}
 .csparam t_stop={t_stop}
 
@@ -44,11 +43,9 @@ bload vout 0 i={iload*tanh(v(vout)/0.1)}
 * system pins
 ren rst_raw en 1k
 cen en 0 5f
-vforce force_raw 0 pwl(0 {1.2*start_par} {t_force+1n} {1.2*start_par} {t_force+6n} 0)
-rforce force_raw force 1k
+rforce force 0 1k
 cforce force 0 5f
-vforce_par force_par_raw 0 {1.2*start_par}
-rforce_par force_par_raw force_par 1k
+rforce_par force_par 0 1k
 cforce_par force_par 0 5f
 
 * markers for the post script

@@ -229,6 +229,8 @@ An abort rejoined the held half only at the IBIAS ramp of its switch gate, which
 
 The whole bench did not save the latch, so the sign-off runs could not say whether it had ever set. The bench now writes it, and post_whole.py prints sag_set (1 if the latch was set at any time of the run), held at 0 by the project rows sag_clear and sag_clear_sens.
 
+The -12 dBm runs held FORCE until the controller left reset, joined at 5.25 us and, at 11.5 us after the join, ended at 16.75 us. FORCE is now left low. These runs start VRECT, the halves and the core's inner nodes at the levels of 2 stages (VRECT 1.9 V), join at 2.25 us in 4 stages like the others, and end at 13.75 us. The logic then kept 4 stages at tt and at ff_hot, with VOUT within 1.209 to 1.252 V and 1.219 to 1.249 V, and the latch stayed clear (whole, -12 dBm, 2 uA, extracted core, working tree after commit e85234d). Series won here with VRECT still rising from the 2-stage level, so the margin of the pick at -12 dBm is small and was not measured.
+
 LDO under large signals
 -----------------------
 
@@ -256,7 +258,7 @@ The ldo_ac point at 10 uA and VRECT 2.4 V found no operating point at tt and ss_
 
 After the limiter and bias preset changes the same two ldo_ac points at ss_cold (10 uA, VRECT 2.4 V, 20 pF and 1 nF) again found no operating point, and ngspice's transient fallback ended at VOUT 1.76 V with 26 degrees. A DC sweep of VRECT from 1.45 to 2.4 V reaches the regulated state there without trouble, and node sets on every node from its end converge at once. Of those, the one that matters is the IBIAS pin, at 0.68 V at ss_cold: started at 0 V, Newton's first steps leave the mirrors off. ldo_ac now also sets the IBIAS pin, the limiter's nodes and the OTA's inner nodes at the levels of that sweep, and all 36 points converge with 73.8 to 89.9 degrees (ldo_ac at tt, ss_cold and ff_hot).
 
-The ldo_step runs after the start-up changes give 1.1219 to 1.2583 V with 20 pF and 1.1416 to 1.2655 V with 1 nF at tt, with 0.36 and 0.34 mV of ripple (ldo_step, schematic). With 20 pF they give 1.1267 to 1.2593 V at ss_cold and 1.1218 to 1.2594 V at ff_hot, with 0.29 and 0.36 mV of ripple. The bands are unchanged from before the changes, so the load and VRECT steps still leave the band by 13 to 18 mV low and 6 mV high. The node sets of the limiter's new nodes let the ss_cold deck find its operating point again. The start-up work left no time for the fast path of the loop, and ldo_step with 1 nF was not run at ss_cold or ff_hot.
+The ldo_step runs after the start-up changes give 1.1219 to 1.2583 V with 20 pF and 1.1416 to 1.2655 V with 1 nF at tt, with 0.36 and 0.34 mV of ripple (ldo_step, schematic). With 20 pF they give 1.1267 to 1.2593 V at ss_cold and 1.1218 to 1.2594 V at ff_hot, with 0.29 and 0.36 mV of ripple. The bands are unchanged from before the changes, so the load and VRECT steps still leave the band by 13 to 18 mV low and 6 mV high. The node sets of the limiter's new nodes let the ss_cold deck find its operating point again. The start-up work left no time for the fast path of the loop. With 1 nF the steps give 1.1408 to 1.2743 V at ss_cold and 1.1407 to 1.2684 V at ff_hot, with 0.68 and 0.29 mV of ripple (ldo_step, schematic).
 
 Leakage into VOUT
 -----------------
