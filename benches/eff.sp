@@ -25,8 +25,7 @@ xdut rfin vout vrect 0 vref ibias trim0 trim1 vlogic reset_n
 .include benches/lib/trim.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
-* KLU, because Sparse 1.3 spends 30 times longer factoring at -40 C with no change in the result
-.options method=trap reltol=1e-3 xtrtol=7 klu
+.options method=trap reltol=1e-3 xtrtol=7
 
 * load held just below the regulated output
 * A load that holds VOUT at 1.18 V keeps the LDO's error amplifier saturated and its pass

@@ -18,16 +18,12 @@ xldo vrect vout 0 vref ibias 0 0 0 ldo
 * Seed the operating point near regulation with the limiter disarmed, so that
 * it never falls back to a transient operating point that has not settled.
 * The limiter's timer and comparator need more than the default 100 Newton
-* iterations, and gmin stepping then settles on a false point. The bias nodes are set
-* where a DC sweep of VRECT from 1.2 to 2.4 V ends at ss_cold. A 10 Gohm shunt on
+* iterations, and gmin stepping then settles on a false point. A 10 Gohm shunt on
 * every node lets the point at 10 uA and VRECT 2.4 V converge at tt and ss_cold.
 .options itl1=1000 rshunt=1e10
-.nodeset v(vout)=1.2 v(ibias)=0.65 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.7}
-+ v(xldo.tmr)={vrect} v(xldo.arm)=0 v(xldo.lim)={vrect} v(xldo.sun)={vrect} v(xldo.lr)={vrect-0.55} v(xldo.ls)=0.48
-+ v(xldo.lt)=0 v(xldo.pb)={vrect-0.86} v(xldo.pd)={vrect > 2 ? vrect-0.93 : vrect-0.55} v(xldo.vcg)=1.06 v(xldo.sn)=0.67 v(xldo.sv)={vrect}
-+ v(xldo.sup)=0 v(xldo.lg)=0 v(xldo.lrc)=0.6 v(xldo.limc)=0.6 v(xldo.lp)={vrect-0.7} v(xldo.rx)=0.29
-+ v(xldo.st)=0.31 v(xldo.sx)=0.6 v(xldo.sy)=0.63 v(xldo.ta)=0.6 v(xldo.tb)=0.59 v(xldo.tc)=0.63 v(xldo.td)=0.61
-+ v(xldo.xota.da)=0.27 v(xldo.xota.pr)={vrect-0.86} v(xldo.xota.tail)=0.97
+.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.7}
++ v(xldo.tmr)={vrect} v(xldo.arm)=0 v(xldo.lim)={vrect} v(xldo.sun)={vrect} v(xldo.lr)={vrect-0.6} v(xldo.ls)=0.1
++ v(xldo.lt)=0 v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
 
 * The loop is left closed. The return ratio is read across the amplifier's
 * inputs, fb / (vref - fb), which matches a broken loop while the pair is

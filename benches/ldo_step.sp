@@ -31,7 +31,6 @@ ikick 0 vout pwl(0 0 1n {cload*kick/19n} 20n {cload*kick/19n} 21n 0)
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.5}
 + v(xldo.tmr)={vrect} v(xldo.arm)=0 v(xldo.lim)={vrect} v(xldo.sun)={vrect} v(xldo.lr)={vrect-0.6} v(xldo.ls)=0.1
 + v(xldo.lt)=0 v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
-+ v(xldo.sup)=0 v(xldo.lg)=0 v(xldo.lrc)=0.5 v(xldo.limc)=0.5
 .save v(vout) v(vrect)
 
 .control

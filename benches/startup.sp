@@ -6,8 +6,7 @@ jamrect cold start
 .include benches/lib/controller.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
-* KLU, because Sparse 1.3 spends 30 times longer factoring at -40 C with no change in the result
-.options method=trap reltol=1e-3 xtrtol=7 klu
+.options method=trap reltol=1e-3 xtrtol=7
 
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}

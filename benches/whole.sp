@@ -7,26 +7,24 @@ jamrect whole circuit with its controller
 .include benches/lib/controller.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
-* KLU, because Sparse 1.3 spends 30 times longer factoring at -40 C with no change in the result
-.options method=trap reltol=1e-3 xtrtol=7 klu
+.options method=trap reltol=1e-3 xtrtol=7
 
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
 
-* start the sensitivity points at the level that 2 stages settle at, so that their pick
-* of 4 stages is made while VRECT still rises. Every run joins in 4 stages once out of
-* reset, as a sensor that wakes into its load.
+* start the sensitivity points in 2 stages under FORCE, so that their pick is a change
+* The others join in 4 stages once out of reset, as a sensor that wakes into its load.
 .param start_par={pav < -11 ? 1 : 0}
 
-* first edge of the join, then the frame's decision and about 1 us more
-* The guard reports ready up to 5 us after the join, so the configuration is kept about
-* 10 to 11 us after it (whole, tt, -12 dBm, 2 uA and ss_cold, -10 dBm, 10 uA).
-.param t_join=2.25u
-.param t_stop={t_join+11.5u}
+* first edge of the join, then the frame's decision about 8 us later and 1.2 us more
+* FORCE must still be high at the edge where the controller leaves reset (2.3 us).
+.param t_force={start_par ? 2.35u : 0}
+.param t_join={start_par ? 5.25u : 2.25u}
+.param t_stop={t_join+9.3u}
 .csparam t_stop={t_stop}
 
 * settled VRECT of the starting configuration, from earlier runs of this deck
-.param vrect_guess={start_par ? 1.9 : (pav > -3 ? (iload > 50u ? 1.5 : 2.4) : (iload > 5u ? 2.2 : 2.4))}
+.param vrect_guess={start_par ? 1.6 : (pav > -3 ? (iload > 50u ? 1.5 : 2.4) : (iload > 5u ? 2.2 : 2.4))}
 
 * antenna and matching network
 vant src 0 dc 0 sin(0 {vpk} 868meg)
@@ -43,9 +41,11 @@ bload vout 0 i={iload*tanh(v(vout)/0.1)}
 * system pins
 ren rst_raw en 1k
 cen en 0 5f
-rforce force 0 1k
+vforce force_raw 0 pwl(0 {1.2*start_par} {t_force+1n} {1.2*start_par} {t_force+6n} 0)
+rforce force_raw force 1k
 cforce force 0 5f
-rforce_par force_par 0 1k
+vforce_par force_par_raw 0 {1.2*start_par}
+rforce_par force_par_raw force_par 1k
 cforce_par force_par 0 5f
 
 * markers for the post script
@@ -56,23 +56,13 @@ vmark_stop mark_stop 0 {t_stop}
 * their own switches. VOUT and the LDO find their operating point from node sets. The
 * shifters' state is undefined at DC while VLOGIC is absent, so the operating point
 * starts with VLOGIC up, as in the settled macro.
-* The sag latch has a set solution at DC, which the ss_cold operating point found, so
-* it starts clear, as a cold start leaves it. In 4 stages the core's inner nodes lie
-* between reverse-biased diodes whose leakage is in the fA range at ss_cold, and the
-* operating point fails there, so they start on the steps of the starting configuration.
-.param core_base={start_par ? 0 : vrect_guess/2}
-.param core_step={start_par ? vrect_guess/4 : vrect_guess/8}
-.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess} v(xdut.sag)=0
-+ v(xdut.xcore.xa_pump1)={core_step} v(xdut.xcore.xa_mid)={2*core_step} v(xdut.xcore.xa_pump2)={3*core_step} v(xdut.xcore.a_out)={4*core_step}
-+ v(xdut.xcore.b_in)={core_base} v(xdut.xcore.xb_pump1)={core_base+core_step} v(xdut.xcore.xb_mid)={core_base+2*core_step} v(xdut.xcore.xb_pump2)={core_base+3*core_step}
+.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess}
 .nodeset v(vout)=1.2 v(xdut.xldo.gate)={vrect_guess-0.9} v(xdut.xldo.pwell)={vrect_guess}
 .save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
-.save v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
 
 .control
 tran 2n $&t_stop 0 100p
-linearize v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop) v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
-wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop) v(xdut.sag)
-wrdata frame.txt v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
+linearize v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
+wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
 .endc
 .end

@@ -20,7 +20,6 @@ xmpb pb pb vrect vrect sg13_hv_pmos w=1u l=4u
 xmps vcg pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA into the cascode stack
 xmcd vcg vcg st vss sg13_hv_nmos w=1u l=1u ; same density as xmcg, so xc sits at the level of st
 xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks' saturation
-xmpq pb su vss vss sg13_hv_nmos w=0.5u l=4u ; presets pb and vcg while starting, since IBIAS alone needs about 4 us to settle them
 
 * The OTA drives the low-impedance source xc of the common-gate device xmcg,
 * and the compensation capacitor returns VOUT's current there (Ahuja). The
@@ -110,9 +109,7 @@ xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on, 
 * Hold xc at vss while starting, because VOUT would otherwise lift it through
 * xcc, and with xc high the gate stage has no pull-down when the limiter
 * releases. VOUT therefore still charges xcc while it starts.
-xmxs xc sup vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 200 uA that a fast VOUT edge pushes through xcc
-xmxp sup sun vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-xmxn sup sun vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 200 uA that a fast VOUT edge pushes through xcc, with su near 0.8 V
 
 * speed-up capacitor, so that fb follows a fast VOUT edge for the limiter
 xcfb vout fb cap_cmim w=10u l=10u ; 0.15 pF, about the OTA input and the mux on fb
@@ -126,25 +123,20 @@ xct tmr vss cap_cmim w=13u l=13u ; 0.25 pF, trips the inverter about 3 us after 
 xmap arm tmr vrect vrect sg13_hv_pmos w=0.5u l=4u
 xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
 
-* The comparator trips about 8 mV above VREF on fb (about 1.215 V on VOUT)
-* because the VREF side is 1.25 times as wide. Its tail is biased from VREF, not
-* IBIAS, because the IBIAS pin needs about 0.5 us to settle after the system
-* starts, and VREF arrives within nanoseconds. The pair is thin-oxide so that
-* the tail still conducts at ss_cold from a 0.6 V gate. Without VREF the tail
-* is off and a weak pull-up holds lim high.
-xmlv lt vref lg vss sg13_lv_nmos w=8u l=1u ; drawn only while armed
-xrlg lg vss vss rhigh w=0.5u l=5.5u ; 15 kohm degeneration holds the tail near 5 to 20 uA over the corners
+* The comparator trips 14 mV above VREF on fb (about 1.23 V on VOUT) because
+* the VREF side is 1.5 times as wide. Its tail is biased from VREF, not IBIAS,
+* because the IBIAS pin needs about 0.5 us to settle after the system starts,
+* and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
+* pull-up holds lim high.
+xmlv lt vref vss vss sg13_hv_nmos w=10u l=1u ; about 1.5 uA at VREF 0.6 V, tt, drawn only while armed
 xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
-xmlr lrc vref ls vss sg13_lv_nmos w=7.5u l=0.5u ; 1.25 times xmlf
-xmlf limc fb ls vss sg13_lv_nmos w=6u l=0.5u
-xmlrc lr vout lrc vss sg13_hv_nmos w=4u l=0.5u ; cascodes on VOUT keep the thin-oxide pair under 1.5 V
-xmlfc lim vout limc vss sg13_hv_nmos w=4u l=0.5u
-xmlm lr lr vrect vrect sg13_hv_pmos w=2u l=0.5u
-xmlo lim lr vrect vrect sg13_hv_pmos w=2u l=0.5u
+xmlr lr vref ls vss sg13_hv_nmos w=9u l=0.5u ; 1.5 times xmlf
+xmlf lim fb ls vss sg13_hv_nmos w=6u l=0.5u
+xmlm lr lr vrect vrect sg13_hv_pmos w=1u l=1u
+xmlo lim lr vrect vrect sg13_hv_pmos w=1u l=1u
 xmlw lim vss vrect vrect sg13_hv_pmos w=0.5u l=40u ; 0.5 uA at 2.4 V, 80 nA at 1.3 V, under the tail
 xmlh1 lim arm vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmlh3 lim run vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-xclv lim vrect cap_cmim w=5u l=5u ; 40 fF, lifts lim with VRECT at power-up, when the weak pull-up alone would leave the limiter tripped
 
 * A tripped limiter also releases the start-up pull-down, which it could not
 * outpull.
@@ -155,8 +147,8 @@ xmls su limn vss vss sg13_hv_nmos w=1u l=0.5u
 * The pull-up sits in the pass well and has a series switch that is held at
 * the well while off, so that a pass gate held at a charged VOUT above VRECT
 * cannot leak back into VRECT through the pull-up.
-xmlp lp lim vrect pwell sg13_hv_pmos w=20u l=0.5u ; about 400 uA, keeps the gate with an 8 V/us VRECT ramp at low drive
-xmlq gate offw lp pwell sg13_hv_pmos w=20u l=0.5u
+xmlp lp lim vrect pwell sg13_hv_pmos w=10u l=0.5u ; about 200 uA, slews the gate and its 2 pF at over 20 V/us
+xmlq gate offw lp pwell sg13_hv_pmos w=10u l=0.5u
 xmop offw run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
 xmon offw run vss vss sg13_hv_nmos w=0.5u l=0.5u
 
@@ -174,13 +166,9 @@ Cwire_limn limn vss 2f
 Cwire_lr lr vss 2f
 Cwire_ls ls vss 2f
 Cwire_lt lt vss 2f
-Cwire_lg lg vss 1f
-Cwire_lrc lrc vss 2f
-Cwire_limc limc vss 2f
 Cwire_tmr tmr vss 2f
 Cwire_arm arm vss 2f
 Cwire_sun sun vss 2f
-Cwire_sup sup vss 2f
 Cwire_sn sn vss 2f
 Cwire_sv sv vss 2f
 .ends ldo

@@ -148,7 +148,7 @@ A first hand run with VOUT forced to 1.2 V by an initial condition climbed to 1.
 
 The whole deck cost about 6 CPU-minutes a simulated microsecond (hand runs of 0.3 to 2 us at tt). ngspice cuts trtol to 1 whenever XSPICE devices are present, which halved the step, and a relative tolerance of 1e-4 halved it again. With xtrtol=7 and a relative tolerance of 1e-3 in the RF decks the local truncation error allows about 11 steps an RF cycle, and the cost is about 75 CPU-seconds a microsecond. A larger maximum step then changes nothing. See the next notes for why these decks must use the trapezoidal method at that tolerance.
 
-At ss_cold the cold-start decks cost four times as much a step as at tt: 26.6 minutes for the 6 us startup run and 24.7 minutes for the 3 us clamp run of the sign-off run on commit ee277bb. With ngspice's accounting on, a 1 us copy of the startup run made the same 37,000 Newton iterations at both corners, but Sparse 1.3 spent 173 s factoring at ss_cold against 6 s at tt. KLU factors the same matrices in a fraction of that, and the waveforms of the two solvers agree to 0.03 mV over 0.5 us at ss_cold and exactly at tt. The RF decks now select KLU. The startup run at ss_cold and -10 dBm then took 13 minutes in place of 26.6 and settled at 5.59 us (signoff sim on the working tree after ee277bb), and a 1 us copy of the whole run at tt took 56.8 s in place of 62.6 s with VOUT within 1 uV. With KLU the operating point of the cold-start deck at ss_cold meets a singular matrix at the clamp's nobias node, and ngspice's transient fallback starts the run from the same discharged state.
+At ss_cold the cold-start decks cost four times as much a step as at tt: 26.6 minutes for the 6 us startup run and 24.7 minutes for the 3 us clamp run of the sign-off run on commit ee277bb. With ngspice's accounting on, a 1 us copy of the startup run made the same 37,000 Newton iterations at both corners, but Sparse 1.3 spent 173 s factoring at ss_cold against 6 s at tt. KLU factors the same matrices in a fraction of that, and the waveforms of the two solvers agree to 0.03 mV over 0.5 us at ss_cold and exactly at tt. With KLU the startup run at ss_cold and -10 dBm took 13 minutes in place of 26.6, and a 1 us copy of the whole run at tt took 56.8 s in place of 62.6 s with VOUT within 1 uV. In the sign-off run of commit 40a0500, though, KLU reported singular matrices at floating shifter nodes (xdown_decision.inb, xdown_ready.inb) in the operating points of the whole runs, and two ff_hot runs found no operating point at all. Those runs also held the circuit changes described under Changes taken back, so the cause was not separated, and the RF decks stay on Sparse 1.3.
 
 Cold start
 ----------
@@ -256,7 +256,7 @@ The ldo_ac points at 10 uA and VRECT 2.4 V at ss_cold (20 pF and 1 nF) no longer
 
 The ldo_ac point at 10 uA and VRECT 2.4 V found no operating point at tt and ss_cold once the limiter was in, although a DC sweep of VRECT reached the regulated state there. A 10 Gohm shunt on every node lets all twelve points converge at every corner, with 74 to 90 degrees of margin.
 
-After the limiter and bias preset changes the same two ldo_ac points at ss_cold (10 uA, VRECT 2.4 V, 20 pF and 1 nF) again found no operating point, and ngspice's transient fallback ended at VOUT 1.76 V with 26 degrees. A DC sweep of VRECT from 1.45 to 2.4 V reaches the regulated state there without trouble, and node sets on every node from its end converge at once. Of those, the one that matters is the IBIAS pin, at 0.68 V at ss_cold: started at 0 V, Newton's first steps leave the mirrors off. ldo_ac now also sets the IBIAS pin, the limiter's nodes and the OTA's inner nodes at the levels of that sweep, and all 36 points converge with 73.8 to 89.9 degrees (ldo_ac at tt, ss_cold and ff_hot).
+After the limiter and bias preset changes the same two ldo_ac points at ss_cold (10 uA, VRECT 2.4 V, 20 pF and 1 nF) again found no operating point, and ngspice's transient fallback ended at VOUT 1.76 V with 26 degrees. A DC sweep of VRECT from 1.45 to 2.4 V reaches the regulated state there without trouble, and node sets on every node from its end converge at once. Of those, the one that matters is the IBIAS pin, at 0.68 V at ss_cold: started at 0 V, Newton's first steps leave the mirrors off. Setting the IBIAS pin, the limiter's nodes and the OTA's inner nodes at the levels of that sweep let all 36 points converge with 73.8 to 89.9 degrees (ldo_ac at tt, ss_cold and ff_hot, commit a81199c). That deck went with the start-up changes (see Changes taken back).
 
 The ldo_step runs after the start-up changes give 1.1219 to 1.2583 V with 20 pF and 1.1416 to 1.2655 V with 1 nF at tt, with 0.36 and 0.34 mV of ripple (ldo_step, schematic). With 20 pF they give 1.1267 to 1.2593 V at ss_cold and 1.1218 to 1.2594 V at ff_hot, with 0.29 and 0.36 mV of ripple. The bands are unchanged from before the changes, so the load and VRECT steps still leave the band by 13 to 18 mV low and 6 mV high. The node sets of the limiter's new nodes let the ss_cold deck find its operating point again. The start-up work left no time for the fast path of the loop. With 1 nF the steps give 1.1408 to 1.2743 V at ss_cold and 1.1407 to 1.2684 V at ff_hot, with 0.68 and 0.29 mV of ripple (ldo_step, schematic).
 
@@ -268,4 +268,9 @@ In the whole circuit at ff_hot, 0 dBm and 2 uA, VOUT rose to 1.473 V. A DC run o
 The mismatch run after the start-up changes gives 1.167 to 1.234 V over 30 samples, with a sigma of 17.4 mV (ldo_dc, tt, 30 samples, schematic).
 
 The leak bench at ff_hot still finds no operating point ("Transient op failed, timestep too small", leak, ff_hot) after the start-up changes. It was not mended.
+
+Changes taken back
+------------------
+
+The start-up limiter and bias preset of the LDO, the bias-free coarse clamp with the 1.5 V fine level, the sag latch and abort changes of the frame, and the whole bench without FORCE were each checked on their own block decks or single whole runs, and merged in commit 40a0500. Its sign-off run (CI in a clean clone, 61 minutes on 8 cores) showed the whole circuit worse than before. main_typ, met before, fell to 1.073 V at tt, -10 dBm and 10 uA. The whole-circuit cold start at tt ended with VOUT at 0.967 V at -10 dBm and 0.913 V at 0 dBm, so the startup and overshoot rows gave no value. Two whole runs at ff_hot found no operating point. The same run met the locked clamp row at every corner (1.65 to 1.88 V) and ldo_ripple at every corner, and kept 4 stages at -12 dBm at tt. No time was left to find which change, or which pair of them, broke the start, so the cells and benches are back at those of commit ee277bb, and the notes above from the LDO's bias preset, the bias-free clamp, the sag latch's fall rule, the abort rejoin and the -12 dBm runs without FORCE describe attempts that are not in the landed circuit. They are kept as recorded attempts toward the rows that stay open.
 

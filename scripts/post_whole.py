@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-NAMES = ["vout", "vrect", "vlogic", "parallel_h", "join", "stop", "sag"]
+NAMES = ["vout", "vrect", "vlogic", "parallel_h", "join", "stop"]
 # VRECT's time constant with both halves joined, for the drift to the next frame
 VRECT_TAU = 12e-6
 SLOPE_SPAN = 0.5e-6
@@ -17,11 +17,6 @@ JOIN_SPAN = 1e-6
 def stages_at(table, index):
     """Stages set by the switches' gate net: parallel_h above half of VRECT is 2 stages."""
     return 2 if table["parallel_h"][index] > 0.5 * table["vrect"][index] else 4
-
-
-def sag_set(table):
-    """1 if the sag latch was set at any time of the run, read against half of VRECT."""
-    return int(any(sag > 0.5 * vrect for sag, vrect in zip(table["sag"], table["vrect"])))
 
 
 def main():
@@ -44,7 +39,6 @@ def main():
     measure.figure("vlogic_min", measure.window(x, table["vlogic"], join, stop)[0])
     measure.figure("stages_start", stages_at(table, start))
     measure.figure("stages", stages_at(table, len(x) - 1))
-    measure.figure("sag_set", sag_set(table))
 
     # VRECT at the next frame, by its time constant from the slope at the end
     slope = measure.drift(x, table["vrect"], SLOPE_SPAN) / SLOPE_SPAN

@@ -35,7 +35,7 @@ def times(points, stop):
 JOIN, STOP = 3.05e-6, 12.35e-6
 
 
-def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, vlogic_dip=0.0, end_slope=0.0, early_vout=None, sag_at=None, sag_level=2.0):
+def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, vlogic_dip=0.0, end_slope=0.0, early_vout=None):
     x = times(1236, STOP)
     vrect = []
     for t in x:
@@ -56,8 +56,7 @@ def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, vlogic_dip=0.0, en
             vout.append(1.2)
     vlogic = [1.19 - (vlogic_dip if 8e-6 <= t < 8.5e-6 else 0.0) for t in x]
     parallel_h = [(2.0 if parallel_end else 0.0) if t > 11e-6 else (0.0 if parallel_end else 2.0) for t in x]
-    sag = [sag_level if sag_at is not None and sag_at <= t < sag_at + 0.2e-6 else 0.0 for t in x]
-    write_table(path, x, [vout, vrect, vlogic, parallel_h, [JOIN] * len(x), [STOP] * len(x), sag])
+    write_table(path, x, [vout, vrect, vlogic, parallel_h, [JOIN] * len(x), [STOP] * len(x)])
 
 
 def test_whole_reads_frame(tmp_path):
@@ -71,28 +70,6 @@ def test_whole_reads_frame(tmp_path):
     assert figures["vlogic_min"] == [pytest.approx(1.19)]
     assert figures["join_step_mv"] == [pytest.approx(0, abs=0.5)]
     assert figures["vrect_next_v"] == [pytest.approx(2.0, abs=1e-3)]
-
-
-def test_whole_sag_latch_clear(tmp_path):
-    whole_table(tmp_path / "whole.txt", parallel_end=True)
-    code, figures = run("post_whole.py", tmp_path)
-    assert code == 0
-    assert figures["sag_set"] == [0]
-
-
-@pytest.mark.parametrize("sag_at", [1e-6, 11.5e-6])
-def test_whole_sag_latch_set_early_or_late(tmp_path, sag_at):
-    whole_table(tmp_path / "whole.txt", parallel_end=True, sag_at=sag_at)
-    code, figures = run("post_whole.py", tmp_path)
-    assert code == 0
-    assert figures["sag_set"] == [1]
-
-
-def test_whole_sag_latch_below_half_of_vrect_is_clear(tmp_path):
-    whole_table(tmp_path / "whole.txt", parallel_end=True, sag_at=5e-6, sag_level=0.9)
-    code, figures = run("post_whole.py", tmp_path)
-    assert code == 0
-    assert figures["sag_set"] == [0]
 
 
 def test_whole_reads_series_from_gate_net(tmp_path):
