@@ -274,3 +274,5 @@ Changes taken back
 
 The start-up limiter and bias preset of the LDO, the bias-free coarse clamp with the 1.5 V fine level, the sag latch and abort changes of the frame, and the whole bench without FORCE were each checked on their own block decks or single whole runs, and merged in commit 40a0500. Its sign-off run (CI in a clean clone, 61 minutes on 8 cores) showed the whole circuit worse than before. main_typ, met before, fell to 1.073 V at tt, -10 dBm and 10 uA. The whole-circuit cold start at tt ended with VOUT at 0.967 V at -10 dBm and 0.913 V at 0 dBm, so the startup and overshoot rows gave no value. Two whole runs at ff_hot found no operating point. The same run met the locked clamp row at every corner (1.65 to 1.88 V) and ldo_ripple at every corner, and kept 4 stages at -12 dBm at tt. No time was left to find which change, or which pair of them, broke the start, so the cells and benches are back at those of commit ee277bb, and the notes above from the LDO's bias preset, the bias-free clamp, the sag latch's fall rule, the abort rejoin and the -12 dBm runs without FORCE describe attempts that are not in the landed circuit. They are kept as recorded attempts toward the rows that stay open.
 
+Each branch of changes was then run alone on ee277bb in the whole-circuit cold start at tt and -10 dBm (startup, extracted core). With the LDO's start-up changes alone VOUT ended at 0.979 V, so they are what breaks the cold start. With the clamp changes alone VOUT settled at 5.63 us and peaked at 1.272 V, and with the frame changes alone it settled at 5.83 us and peaked at 1.295 V, against 5.71 us for ee277bb in its sign-off run. Neither of these two was run at the other corners on its own.
+
