@@ -48,9 +48,10 @@ readme: venv
 	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect rect_core
 
 # each block's shortest bench at the crossing corners, outside CI; results in doc/crossings.rst
-# A missed row is a result of these runs, so the verdict does not stop the table.
+# A missed row is a result of these runs, so a FAIL verdict (exit 1) does not stop the
+# table; a configuration error or crash still does.
 crossings: all
-	signoff run crossings/crossings.toml || true
+	signoff run crossings/crossings.toml || [ $$? -eq 1 ]
 	$(PYTHON) scripts/corner_table.py --run "$(RUN)" --crossings build/signoff/crossings/spec/table.md
 
 # rows that CI runs at tt only, at ss_cold and ff_hot; the README records the result

@@ -34,12 +34,12 @@ def read_rows(path):
     return rows
 
 
-def section(tables, run):
-    """The generated block: where it comes from, then one table per configuration."""
-    parts = [BEGIN, "", f"Generated from `spec/table.md` of {run}.", ""]
+def section(tables, run, label="Configuration", begin=BEGIN, end=END):
+    """The generated block: where it comes from, then one table per configuration or corner."""
+    parts = [begin, "", f"Generated from `spec/table.md` of {run}.", ""]
     for name, rows in tables:
-        parts += [f"Configuration `{name}`:", "", HEADER, "| --- " * 8 + "|", *rows, ""]
-    parts.append(END)
+        parts += [f"{label} `{name}`:", "", HEADER, "| --- " * 8 + "|", *rows, ""]
+    parts.append(end)
     return "\n".join(parts)
 
 
