@@ -33,11 +33,21 @@ test: venv rtl ctrl-netlist
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration, then the open items
+# The smaller configurations run beside the macro's, whose last runs leave cores idle;
+# their output follows the macro's.
+MAIN_CONFIG := signoff/jamrect.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 check: test
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "check: signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
 		echo "check: signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat build/check/$$(basename $$config .toml).log; \
 	done; \
 	echo "check: open items in signoff/pending"; \
 	cat signoff/pending; \

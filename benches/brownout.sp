@@ -39,7 +39,12 @@ rforce_par force_par 0 1k
 
 * Start from the settled macro with its halves joined. The shifters' state is undefined
 * at DC while VLOGIC is absent, so the operating point starts with VLOGIC up.
-.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_start} v(xdut.half_a)={vrect_start} v(xdut.half_b)={vrect_start}
+* The sag latch starts clear, as a cold start leaves it, since it also has a set solution at DC.
+* The core's inner nodes start on the 4-stage steps, without which the operating point
+* fails at ss_cold.
+.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_start} v(xdut.half_a)={vrect_start} v(xdut.half_b)={vrect_start} v(xdut.sag)=0
++ v(xdut.xcore.xa_pump1)={vrect_start/8} v(xdut.xcore.xa_mid)={vrect_start/4} v(xdut.xcore.xa_pump2)={3*vrect_start/8} v(xdut.xcore.a_out)={vrect_start/2}
++ v(xdut.xcore.b_in)={vrect_start/2} v(xdut.xcore.xb_pump1)={5*vrect_start/8} v(xdut.xcore.xb_mid)={3*vrect_start/4} v(xdut.xcore.xb_pump2)={7*vrect_start/8}
 .nodeset v(vout)=1.2 v(xdut.xldo.gate)={vrect_start-0.9} v(xdut.xldo.pwell)={vrect_start}
 .save v(vout) v(vrect) v(vlogic) v(rf_on)
 

@@ -14,7 +14,9 @@ vhold_a hold_a_src 0 pwl(0 1.45 0.2u 1.45 0.201u 0)
 rhold_a hold_a_src hold_a_h 1k
 rhold_b hold_b_h 0 1k
 
-xres vrect half_a half_b 0 hold_a_h hold_b_h ibias reservoir
+rabort abort_h 0 1k
+
+xres vrect half_a half_b 0 hold_a_h hold_b_h ibias abort_h reservoir
 
 .ic v(vrect)=1.45 v(half_a)=1.35 v(half_b)=1.45 v(xres.gate_a)=1.45 v(xres.gate_b)=0
 .save v(vrect) v(half_a) v(xres.gate_a)

@@ -6,7 +6,10 @@ jamrect cold start
 .include benches/lib/controller.sp
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
-.options method=trap reltol=1e-3 xtrtol=7
+* KLU: with the circuit unbiased, Sparse 1.3 spends about 30 times longer factoring at -40 C
+* than at 25 C, and KLU gives the same waveforms (the whole deck keeps Sparse 1.3, whose
+* operating points KLU does not find at ff_hot)
+.options method=trap reltol=1e-3 xtrtol=7 klu
 
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}

@@ -12,19 +12,23 @@ jamrect whole circuit with its controller
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
 
-* start the sensitivity points in 2 stages under FORCE, so that their pick is a change
-* The others join in 4 stages once out of reset, as a sensor that wakes into its load.
-.param start_par={pav < -11 ? 1 : 0}
+* start the pick point at -12 dBm in 2 stages under FORCE, so that its pick is a change
+* The others, -15 dBm among them, join in 4 stages once out of reset, as a sensor that
+* wakes into its load; FORCE costs 3 us of each run it starts.
+.param start_par={abs(pav+12) < 0.5 ? 1 : 0}
 
-* first edge of the join, then the frame's decision about 8 us later and 1.2 us more
+* first edge of the join, and the latest end of the run
+* The guard reports ready up to 5 us after the join, so the configuration is kept about
+* 10 to 11 us after it (whole, tt, -12 dBm, 2 uA and ss_cold, -10 dBm, 10 uA). The run
+* stops 1.5 us after the keep (see the end of the frame below), and at t_stop at the latest.
 * FORCE must still be high at the edge where the controller leaves reset (2.3 us).
 .param t_force={start_par ? 2.35u : 0}
 .param t_join={start_par ? 5.25u : 2.25u}
-.param t_stop={t_join+9.3u}
+.param t_stop={t_join+12.5u}
 .csparam t_stop={t_stop}
 
 * settled VRECT of the starting configuration, from earlier runs of this deck
-.param vrect_guess={start_par ? 1.6 : (pav > -3 ? (iload > 50u ? 1.5 : 2.4) : (iload > 5u ? 2.2 : 2.4))}
+.param vrect_guess={start_par ? 1.9 : (pav < -13 ? 1.6 : (pav > -3 ? (iload > 50u ? 1.5 : 2.4) : (iload > 5u ? 2.2 : 2.4)))}
 
 * antenna and matching network
 vant src 0 dc 0 sin(0 {vpk} 868meg)
@@ -52,17 +56,47 @@ cforce_par force_par 0 5f
 vmark_join mark_join 0 {t_join}
 vmark_stop mark_stop 0 {t_stop}
 
+* end of the frame, on bench nodes only: the guard is on from the join through both
+* trials and turns off at the keep or an abort. frame_on charges to 1 V once the guard
+* has been on, and kept then ramps at 1 V/us, so it passes 1.5 V 1.5 us after the keep.
+bframe_on 0 frame_on i={(v(guard_on) > 0.6 && v(frame_on) < 1) ? 10u : 0}
+cframe_on frame_on 0 1p
+rframe_on frame_on 0 1T ; a DC path for the operating point, 1 pA at 1 V
+bkept 0 kept i={(v(frame_on) > 0.9 && v(guard_on) < 0.6) ? 1u : 0}
+ckept kept 0 1p
+rkept kept 0 1T
+
+* A run whose VOUT has spent 1 us in all below 1.0 V after the join, where the system
+* and its bias are off, cannot complete a frame, so it stops there too: down ramps at
+* 1 V/us while VOUT is under 1.0 V after the join.
+vafter after_join 0 pwl(0 0 {t_join} 0 {t_join+1n} 1)
+bdown 0 down i={(v(after_join) > 0.5 && v(vout) < 1.0) ? 1u : 0}
+cdown down 0 1p
+rdown down 0 1T
+
 * Start VRECT and both halves from their settled value; the halves then join through
 * their own switches. VOUT and the LDO find their operating point from node sets. The
 * shifters' state is undefined at DC while VLOGIC is absent, so the operating point
 * starts with VLOGIC up, as in the settled macro.
-.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess}
+* The sag latch has a set solution at DC, which the ss_cold operating point found, so
+* it starts clear, as a cold start leaves it. In 4 stages the core's inner nodes lie
+* between reverse-biased diodes whose leakage is in the fA range at ss_cold, and the
+* operating point fails there, so they start on the steps of the starting configuration.
+.param core_base={start_par ? 0 : vrect_guess/2}
+.param core_step={start_par ? vrect_guess/4 : vrect_guess/8}
+.ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess} v(xdut.sag)=0
++ v(xdut.xcore.xa_pump1)={core_step} v(xdut.xcore.xa_mid)={2*core_step} v(xdut.xcore.xa_pump2)={3*core_step} v(xdut.xcore.a_out)={4*core_step}
++ v(xdut.xcore.b_in)={core_base} v(xdut.xcore.xb_pump1)={core_base+core_step} v(xdut.xcore.xb_mid)={core_base+2*core_step} v(xdut.xcore.xb_pump2)={core_base+3*core_step}
 .nodeset v(vout)=1.2 v(xdut.xldo.gate)={vrect_guess-0.9} v(xdut.xldo.pwell)={vrect_guess}
-.save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
+.save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop) v(kept) v(down)
+.save v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
 
 .control
+stop when v(kept) > 1.5
+stop when v(down) > 1
 tran 2n $&t_stop 0 100p
-linearize v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
-wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop)
+* raw time points: linearize would fill the part after a stop with zeros, up to t_stop
+wrdata whole.txt v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop) v(xdut.sag) v(kept) v(down)
+wrdata frame.txt v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
 .endc
 .end

@@ -4,7 +4,7 @@
 
 * rectifier and reservoir
 xcore rfin vrect vss parallel_h series_h rect_core
-xreservoir vrect half_a half_b vss hold_a_h hold_b_h ibias reservoir
+xreservoir vrect half_a half_b vss hold_a_h hold_b_h ibias abort_h reservoir
 xguard vrect half_a half_b vss guard_en_h abort_h ready_h guard
 xclamp vrect vss vref ibias_clamp parallel_h clamp
 
@@ -62,7 +62,7 @@ xp_reset resetting_h running_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
 * also selects 2 stages. This covers a brown-out in which VOUT falls below 1.0 V
 * while VLOGIC stays above the supervisor's falling trip.
 xm_nobias_up nobias_h vss vrect vrect sg13_hv_pmos w=0.3u l=400u ; 10 to 50 nA over 1.45 to 2.5 V, under the copy
-xm_nobias_dn nobias_h ibias vss vss sg13_hv_nmos w=1u l=4u ; IBIAS copy, 100 nA
+xm_nobias_dn nobias_h ibias vss vss sg13_hv_nmos w=4u l=4u ; four IBIAS units: the pull-up's channel charge lifts nobias_h on a fast fall of VRECT, and this clears it in 0.3 us
 
 * sag latch acts only while the holds are not both high, which is FORCE once out of reset
 xn_free_a free_h hold_a_h free_s vss sg13_hv_nmos w=0.6u l=0.45u ; two in series
@@ -95,12 +95,21 @@ xc_crest crest vss cap_cmim w=12u l=12u ; 0.2 pF, holds the peak for tens of mic
 xm_fall trip vrect crest crest sg13_hv_pmos w=1u l=1u ; conducts once VRECT is 0.5 to 0.8 V below crest
 xm_trip_leak trip vss vss vss sg13_hv_nmos w=2u l=0.45u ; off, its leakage outweighs that of xm_fall
 xm_trip_reset trip sag vss vss sg13_hv_nmos w=0.3u l=0.45u
-xm_set sag_n trip vss vss sg13_hv_nmos w=1u l=0.45u
+xm_set sag_n trip set_s vss sg13_hv_nmos w=1u l=0.45u
+xm_set_free set_s free_h vss vss sg13_hv_nmos w=1u l=0.45u ; no set under FORCE
 xm_sag_p sag sag_n vrect vrect sg13_hv_pmos w=0.3u l=2u ; weak latch, the fall and clear devices override it
 xm_sag_n sag sag_n vss vss sg13_hv_nmos w=0.3u l=4u
 xm_sagn_p sag_n sag vrect vrect sg13_hv_pmos w=0.3u l=2u
 xm_sagn_n sag_n sag vss vss sg13_hv_nmos w=0.3u l=2u
 xc_sag_n sag_n vrect cap_cmim w=5u l=5u ; 37 fF, powers up clear
+
+* park the crest and trip nodes while in 2 stages
+* The latch must see only a fall within 4 stages. A crest left from an earlier 4-stage
+* run sets it on the lower VRECT of a parallel trial, and the kept series is then lost.
+xm_park_p park_n parallel_h crest crest sg13_hv_pmos w=0.3u l=0.45u ; gate swings to crest, so the park is off for any fall in 4 stages
+xm_park_n park_n parallel_h vss vss sg13_hv_nmos w=0.3u l=0.45u
+xm_crest_park crest park_n vrect crest sg13_hv_pmos w=0.3u l=2u
+xm_trip_park trip parallel_h vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * clear at the start of every frame (series trial: half B held, half A joined) and on abort
 xm_clr_b sag hold_b_h clr_s vss sg13_hv_nmos w=0.6u l=0.45u
@@ -117,5 +126,6 @@ Cwire_parallel_h parallel_h vss 10f
 Cwire_sag sag vss 2f
 Cwire_crest crest vss 2f
 Cwire_trip trip vss 1f
+Cwire_park_n park_n vss 1f
 Cwire_nobias_h nobias_h vss 2f
 .ends jamrect

@@ -1,5 +1,5 @@
 * jamrect split reservoir
-.subckt reservoir vrect half_a half_b vss hold_a_h hold_b_h ibias
+.subckt reservoir vrect half_a half_b vss hold_a_h hold_b_h ibias abort_h
 
 * halves, 30 pF each
 XCA half_a vss cap_cmim w=141.4u l=141.4u
@@ -43,6 +43,12 @@ XGBI gate_b hold_b_n sink_b vss sg13_hv_nmos w=0.3u l=0.45u
 XGBB sink_b ibias vss vss sg13_hv_nmos w=1u l=4u
 XGBF sink_b half_b vrect vmax sg13_hv_pmos w=0.3u l=0.45u
 XCGB gate_b vrect cap_cmim w=11.5u l=11.5u
+
+* rejoin at once on an abort
+* The IBIAS ramp takes about 2 us to open a switch, and in that time the parallel clamp
+* or the load takes VRECT far below the held half, so an abort pulls both gates down.
+XGAK gate_a abort_h vss vss sg13_hv_nmos w=1u l=0.45u          ; outruns XGAR until the hold drops
+XGBK gate_b abort_h vss vss sg13_hv_nmos w=1u l=0.45u
 
 * switches, wells on vmax
 XSA half_a gate_a vrect vmax sg13_hv_pmos w=20u l=0.45u ng=4      ; 1 kOhm when on, 30 ns with a half

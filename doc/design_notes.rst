@@ -135,6 +135,14 @@ The largest voltage across any thin-oxide device during the +3 dBm cold start (t
 
 The clamp deck costs about 4.7 CPU-minutes at tt and 17 at ss_cold for its 3 us. Short runs of 0.3 us took 33 s at tt and 122 s at ss_cold with the same Newton work (17106 and 17186 iterations over about 4300 time points). Device evaluation grew only from 27 s to 37 s, but the matrix factorisation grew from 3.1 s to 77.7 s. The slow corner is therefore set by the sparse LU factorisation of the cold circuit, not by Newton iterations in one device.
 
+In the whole circuit the 2-stage levels of that clamp, the coarse clamp and the 1.5 V fine level, acted in the frame's parallel trial, whose VRECT starts at the 4-stage level. VRECT fell from 2.24 to 1.52 V within 0.6 us and VOUT to 1.075 V (whole, tt, -10 dBm, 10 uA). This is the fall of main_typ to 1.073 V in the sign-off run of commit 40a0500. At 0 dBm and 2 uA the series configuration kept after that trial lifted VRECT from 1.7 to 2.38 V within 1 us, and VOUT rose to 1.60 V, because the LDO's pass gate lags a fast rise of VRECT (same deck, tt, 0 dBm, 2 uA).
+
+A second attempt took the clamp's select from parallel_h and not guard_en_h, so that the 2-stage levels acted only outside the join and the trials. The trials then stayed at the series level, but where the frame kept 2 stages the 1.5 V level pulled VRECT from 2.40 to 1.56 V within 0.5 us, and VOUT fell to 1.107 V (whole, tt, -10 dBm, 2 uA).
+
+A third attempt restored the fine clamp's 2.0 V parallel level and turned the bias-free coarse clamp on only in the 2-stage rest, while the logic is in reset or IBIAS is absent, through a NOR of resetting_h and nobias_h. The clamp deck at +3 dBm then gave 1.774 V at tt and 1.883 V at ss_cold, within the clamp row (clamp, extracted core). clamp_ac, though, found a second operating point at ff_hot, at 10 uA and 1 mA, with VRECT at 8.8 to 18.2 V. There the fine clamp's no-bias pull-up outruns its IBIAS sink and shorts the fine gate, and with the coarse clamp held off nothing bounds VRECT. A DC sweep of the shunted current from 0 to 1 mA stays on the regulated branch (2.485 V at 1 mA), but node sets on every clamp node from the end of that sweep did not keep the operating point there. The landed coarse clamp, whose stack conducts at any VRECT well above its level, removes that second solution. These three attempts are therefore not in the circuit, and the clamp row stays open with its landed figures.
+
+An attempt on the overhead row raised the fine clamp's series level from 2.4 to 2.48 V, with a divider of 43, 4 and 15 rhigh units. The overhead bench holds VRECT at 2.4 V in series, exactly at the old level, so the shunt conducted there by design and the bench counted 2.76 uA of it. With the higher level, and the bias-free coarse clamp of the first attempt above in place of the landed one, the overhead bench gave 3.649 to 4.566 uA over its three levels, within the 5 uA row (overhead, tt, schematic). With the landed coarse clamp and the higher level, clamp_ac found its operating points at 1.963 and 2.485 V with 85.6 to 110.7 degrees at ff_hot. In the whole circuit, though, VRECT at -10 dBm and 2 uA rose from 2.4 to 2.85 V through the level, and VOUT with it to 1.351 V (whole, tt, -10 dBm, 2 uA, extracted core). The fine clamp's integrator starts from its gate at 0 V below its level and, at its 10 nA floor, moves that gate by about 5 mV/us, so it does not catch VRECT rising from below. At 2.4 V the bench starts VRECT at the level, where the operating point already holds the integrator in balance, and so does not show that slowness. The level is back at 2.4 V, and the overhead row stays open.
+
 Sign-off device list
 --------------------
 
@@ -148,7 +156,13 @@ A first hand run with VOUT forced to 1.2 V by an initial condition climbed to 1.
 
 The whole deck cost about 6 CPU-minutes a simulated microsecond (hand runs of 0.3 to 2 us at tt). ngspice cuts trtol to 1 whenever XSPICE devices are present, which halved the step, and a relative tolerance of 1e-4 halved it again. With xtrtol=7 and a relative tolerance of 1e-3 in the RF decks the local truncation error allows about 11 steps an RF cycle, and the cost is about 75 CPU-seconds a microsecond. A larger maximum step then changes nothing. See the next notes for why these decks must use the trapezoidal method at that tolerance.
 
-At ss_cold the cold-start decks cost four times as much a step as at tt: 26.6 minutes for the 6 us startup run and 24.7 minutes for the 3 us clamp run of the sign-off run on commit ee277bb. With ngspice's accounting on, a 1 us copy of the startup run made the same 37,000 Newton iterations at both corners, but Sparse 1.3 spent 173 s factoring at ss_cold against 6 s at tt. KLU factors the same matrices in a fraction of that, and the waveforms of the two solvers agree to 0.03 mV over 0.5 us at ss_cold and exactly at tt. With KLU the startup run at ss_cold and -10 dBm took 13 minutes in place of 26.6, and a 1 us copy of the whole run at tt took 56.8 s in place of 62.6 s with VOUT within 1 uV. In the sign-off run of commit 40a0500, though, KLU reported singular matrices at floating shifter nodes (xdown_decision.inb, xdown_ready.inb) in the operating points of the whole runs, and two ff_hot runs found no operating point at all. Those runs also held the circuit changes described under Changes taken back, so the cause was not separated, and the RF decks stay on Sparse 1.3.
+At ss_cold the cold-start decks cost four times as much a step as at tt: 26.6 minutes for the 6 us startup run and 24.7 minutes for the 3 us clamp run of the sign-off run on commit ee277bb. With ngspice's accounting on, a 1 us copy of the startup run made the same 37,000 Newton iterations at both corners, but Sparse 1.3 spent 173 s factoring at ss_cold against 6 s at tt. KLU factors the same matrices in a fraction of that, and the waveforms of the two solvers agree to 0.03 mV over 0.5 us at ss_cold and exactly at tt. With KLU the startup run at ss_cold and -10 dBm took 13 minutes in place of 26.6, and a 1 us copy of the whole run at tt took 56.8 s in place of 62.6 s with VOUT within 1 uV. In the sign-off run of commit 40a0500, though, KLU reported singular matrices at floating shifter nodes (xdown_decision.inb, xdown_ready.inb) in the operating points of the whole runs, and two ff_hot runs found no operating point at all. Those runs also held the circuit changes described under Changes taken back, so the cause was not separated at the time.
+
+The cause was separated later on the circuit of commit ee277bb. With KLU, the whole deck's operating point failed at all four 4-stage points at ff_hot, where Newton's iterations ended in NaN, and at tt with 120 uA. At ss_cold KLU reached it only by source stepping. A 1 us copy of the whole run at ss_cold took 60 s with KLU against 74 s with Sparse 1.3. The whole deck therefore stays on Sparse 1.3. The cold-start decks (startup, clamp and brownout) found their operating points with KLU at every corner, and they now select it. With the clamp and frame changes of the next sections, the clamp run at ss_cold took 268 s and the startup run at ss_cold 389 s (clamp and startup, ss_cold), with the clamp figures equal to those of the Sparse 1.3 run to the fourth digit.
+
+The whole runs could not end at a fixed time. At the slowest points the keep falls 10 to 11 us after the join, and at the fastest about 7 us after it, so one fixed end either cut the frame or paid for several microseconds after it. The deck now stops 1.5 us after the keep. A bench node charges once the guard has been on and then ramps while it is off, and ngspice's stop condition on it ends the transient. The latest end is 12.5 us after the join. The post script accepts a run that ends early only when the ramp has passed its level, and it prints frame_kept and keep_us, the time from the join to the keep. ngspice's linearize interpolates onto the whole span up to the set end and writes zeros after a stop, so the deck writes its raw time points.
+
+At 0 dBm and 120 uA the frame never kept a configuration at tt: VOUT fell to 0.10 to 0.81 V after the join, the system and its bias went off, and the run went on to its latest end, 17.75 us, at 26 CPU-minutes (whole, tt, 0 dBm, 120 uA). A run also stops once VOUT has spent 1 us in all below 1.0 V after the join, and the post script prints vout_fell. A run that meets vout_reg never spends that long below 1.14 V. The -15 dBm run of sens_m15 now starts in 4 stages like every point but the pick at -12 dBm, since FORCE's synchronisers add 3 us to each run that it starts, and that run came last in the sign-off run's queue.
 
 Cold start
 ----------
@@ -276,3 +290,5 @@ The start-up limiter and bias preset of the LDO, the bias-free coarse clamp with
 
 Each branch of changes was then run alone on ee277bb in the whole-circuit cold start at tt and -10 dBm (startup, extracted core). With the LDO's start-up changes alone VOUT ended at 0.979 V, so they are what breaks the cold start. With the clamp changes alone VOUT settled at 5.63 us and peaked at 1.272 V, and with the frame changes alone it settled at 5.83 us and peaked at 1.295 V, against 5.71 us for ee277bb in its sign-off run. Neither of these two was run at the other corners on its own.
 
+
+The frame's changes are now in the circuit again: the sag latch that sees only a fall within 4 stages and never sets under FORCE, the faster no-bias release, the abort that pulls both switch gates down, and the whole and brown-out benches that start the latch clear and the core's inner nodes on the steps of the starting configuration. The -12 dBm whole runs still start in 2 stages under FORCE, as the pick rows ask. The clamp deck of the clamp changes is in too: it starts from 0 V, probes the extracted core's node names and prints the largest thin-oxide voltage, but the clamp cell is the one of commit ee277bb, since each of the three clamp attempts above broke the frame or the clamp's operating point. The LDO's start-up limiter and bias preset stay out.

@@ -123,7 +123,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - blocking
      - The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent. A VLOGIC limiter was built and taken out again, because the whole circuit then found no operating point at tt, so VLOGIC and the compensation capacitor still load VOUT while starting.
      - startup at every corner
-     - open: 6.4 to 7.4 us (startup), xcc_cold_start pending
+     - open: 5.83 us at tt, 5.60 us at ss_cold, 2.86 us at ff_hot (startup); xcc_cold_start pending
    * - R2
      - In a frame at ss_cold the halves never rejoined VRECT, so the strobe compared stale halves.
      - blocking
@@ -135,31 +135,31 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - blocking
      - A bias-free sag latch sets 2 stages on a fall of VRECT, under the priority order of R21.
      - pick_high at every corner, started in 4 stages
-     - open: 2 stages kept at tt and ss_cold, 4 at ff_hot
+     - open: VOUT falls to 0.52 to 0.84 V at every corner and no frame keeps a configuration
    * - R4
      - VRECT overshot the clamp at +3 dBm: 2.70 V at tt, 2.91 V at ss_cold, 2.59 V at ff_hot.
      - major
-     - Not reworked. The fine gate is now held low whenever IBIAS is absent.
+     - The fine gate is held low whenever IBIAS is absent. Three bias-free clamps met the row but broke the frame or the clamp's operating point and are not in the circuit (design notes, Clamp).
      - clamp at every corner
-     - open (clamp, bias_free_clamp)
+     - open: 2.98 to 3.26 V (clamp, bias_free_clamp)
    * - R5
      - In 2 stages at high power a diode saw 2.18 V against its 1.5 V rating.
      - major
      - Superseded by R22.
      - diode_peak
-     - open
+     - open: 2.06 to 2.37 V
    * - R6
      - Thin-oxide devices saw more than 1.5 V.
      - major
      - Every IBIAS mirror of the LDO, the OTA and the bias split is thick oxide.
-     - no row yet: the largest thin-oxide terminal voltage is not printed
-     - open
+     - thin_oxide_max (clamp deck, every sg13_lv device's terminal pairs)
+     - open: 2.06 to 3.35 V
    * - R7
      - The control overhead was 5.5 to 5.9 uA at VRECT 2.4 V, and the bench measured only at 1.8 V.
      - major
      - The weak switch-gate pull-ups are off once a half is near VRECT. The overhead bench measures at 1.45, 1.8 and 2.4 V.
      - overhead
-     - open: 5.94 uA at 2.4 V, 3.65 uA at 1.45 V
+     - open: 9.00 uA at 2.4 V, the fine clamp's series level; a 2.48 V level was tried (design notes, Clamp)
    * - R8
      - The buffer lost 244 uA at ff_hot with RF absent and control disabled.
      - major
@@ -177,7 +177,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - major
      - whole prints VRECT extrapolated to the next frame with its 12 us time constant.
      - vrect_next (project row)
-     - open: 0.70 V at ss_cold, -10 dBm, 10 uA
+     - met: 1.91 V at worst (ss_cold, -10 dBm, 10 uA)
    * - R11
      - signoff's device list lacks ddnwpsub, and no pending row said so.
      - major
@@ -195,7 +195,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - moderate
      - post_whole and post_startup print every figure before they fail.
      - tests/test_post.py
-     - done for whole and startup; the clamp deck still starts from 2.0 V
+     - done for whole and startup; the clamp deck starts from 0 V and prints every figure through its measures
    * - R14
      - .spiceinit named the kit's path, and the corner script fell back to a path.
      - minor
@@ -217,7 +217,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
    * - R17
      - CI took 75 minutes on 8 cores.
      - major
-     - Whole runs of 12.35 us (15.35 us with FORCE) in place of 21.7 us, eff of two 2 us runs in place of two 16 us ramps, start-up runs of 8 us.
+     - Whole runs that stop 1.5 us after the frame's keep (12.5 us after the join at the latest) or once VOUT has fallen, eff of two 2 us runs in place of two 16 us ramps, start-up runs of 6 us, KLU for the cold-start decks.
      - CI wall time
      - see the README's CPU table
    * - R18
@@ -231,23 +231,23 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - blocking
      - 2 stages without IBIAS or in reset restart the rectifier from any brown-out state.
      - brownout_recover at every corner
-     - open: VOUT ends at 1.356 V at tt
+     - open: see brownout_recover in signoff/pending
    * - R20
      - VRECT drooped 280 to 552 mV in a losing trial at tt.
      - major
      - The guard aborts near 0.1 V; the join at the frame's start still pulls VRECT down.
      - droop at every corner
-     - open
+     - open: 231 to 582 mV
    * - R21
      - A sag latch that sets on level breaks pick_low and the efficiency figures.
      - blocking
      - The latch sets on a fall, never under FORCE, and clears at each frame and on an abort. The priority order is written in cells/jamrect.sp.
-     - pick_low, eff_m6
-     - the row showing the latch clear is not built (sag_clear pending)
+     - pick_low, eff_m6, sag_clear, sag_clear_sens
+     - open: sag_clear_sens met; the latch set at ff_hot, -10 dBm, 10 uA (sag_clear)
    * - R22
      - Forcing 4 stages under clamp current and the sag latch drive each other at 0 dBm and 120 uA.
      - blocking
-     - No rule forces 4 stages under clamp current. The 2-stage clamp level near 1.5 V is not built.
+     - No rule forces 4 stages under clamp current. A 2-stage level near 1.5 V was built and pulled VRECT down in the parallel trial and at a kept 2-stage configuration, so it is not in the circuit (design notes, Clamp).
      - diode_peak at +3 dBm and 0 dBm with 120 uA
      - open (bias_free_clamp)
    * - R23

@@ -35,8 +35,8 @@ def times(points, stop):
 JOIN, STOP = 3.05e-6, 12.35e-6
 
 
-def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, vlogic_dip=0.0, end_slope=0.0, early_vout=None):
-    x = times(1236, STOP)
+def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, vlogic_dip=0.0, end_slope=0.0, early_vout=None, sag_at=None, sag_level=2.0, keep_at=None, end=STOP, fall_at=None):
+    x = [t for t in times(1236, STOP) if t <= end * (1 + 1e-9)]
     vrect = []
     for t in x:
         if 6e-6 <= t < 7e-6:
@@ -50,13 +50,24 @@ def whole_table(path, parallel_end, droop=0.1, vout_dip=0.03, vlogic_dip=0.0, en
     for t in x:
         if early_vout is not None and t < 2e-6:
             vout.append(early_vout)
+        elif fall_at is not None and t >= fall_at:
+            vout.append(0.8)
         elif 6e-6 <= t < 7e-6:
             vout.append(1.2 - vout_dip)
         else:
             vout.append(1.2)
     vlogic = [1.19 - (vlogic_dip if 8e-6 <= t < 8.5e-6 else 0.0) for t in x]
     parallel_h = [(2.0 if parallel_end else 0.0) if t > 11e-6 else (0.0 if parallel_end else 2.0) for t in x]
-    write_table(path, x, [vout, vrect, vlogic, parallel_h, [JOIN] * len(x), [STOP] * len(x)])
+    sag = [sag_level if sag_at is not None and sag_at <= t < sag_at + 0.2e-6 else 0.0 for t in x]
+    # the deck's kept node ramps at 1 V/us from the keep
+    kept = [1e6 * (t - keep_at) if keep_at is not None and t > keep_at else 0.0 for t in x]
+    # and its down node ramps at 1 V/us while VOUT is under 1.0 V after the join
+    down, level = [], 0.0
+    for index, t in enumerate(x):
+        if index and t > JOIN and vout[index - 1] < 1.0:
+            level += 1e6 * (t - x[index - 1])
+        down.append(level)
+    write_table(path, x, [vout, vrect, vlogic, parallel_h, [JOIN] * len(x), [STOP] * len(x), sag, kept, down])
 
 
 def test_whole_reads_frame(tmp_path):
@@ -70,6 +81,28 @@ def test_whole_reads_frame(tmp_path):
     assert figures["vlogic_min"] == [pytest.approx(1.19)]
     assert figures["join_step_mv"] == [pytest.approx(0, abs=0.5)]
     assert figures["vrect_next_v"] == [pytest.approx(2.0, abs=1e-3)]
+
+
+def test_whole_sag_latch_clear(tmp_path):
+    whole_table(tmp_path / "whole.txt", parallel_end=True)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["sag_set"] == [0]
+
+
+@pytest.mark.parametrize("sag_at", [1e-6, 11.5e-6])
+def test_whole_sag_latch_set_early_or_late(tmp_path, sag_at):
+    whole_table(tmp_path / "whole.txt", parallel_end=True, sag_at=sag_at)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["sag_set"] == [1]
+
+
+def test_whole_sag_latch_below_half_of_vrect_is_clear(tmp_path):
+    whole_table(tmp_path / "whole.txt", parallel_end=True, sag_at=5e-6, sag_level=0.9)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["sag_set"] == [0]
 
 
 def test_whole_reads_series_from_gate_net(tmp_path):
@@ -110,6 +143,48 @@ def test_whole_run_that_ends_early_fails(tmp_path):
     code, figures = run("post_whole.py", tmp_path)
     assert code != 0
     assert "vout" not in figures
+
+
+def test_whole_run_stopped_after_the_keep_is_read_to_its_end(tmp_path):
+    # kept 11.1 us, the deck stops 1.5 us later, before the latest end
+    whole_table(tmp_path / "whole.txt", parallel_end=True, keep_at=9.5e-6, end=11.0e-6)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["frame_kept"] == [1]
+    assert figures["keep_us"] == [pytest.approx(9.5 - 3.05, abs=0.02)]
+    assert figures["stages"] == [4]
+
+
+def test_whole_run_that_stops_before_the_keep_has_passed_fails(tmp_path):
+    whole_table(tmp_path / "whole.txt", parallel_end=True, keep_at=9.5e-6, end=10.5e-6)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code != 0
+    assert "vout" not in figures
+
+
+def test_whole_run_without_a_keep_says_so(tmp_path):
+    whole_table(tmp_path / "whole.txt", parallel_end=True)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["frame_kept"] == [0]
+    assert "keep_us" not in figures
+
+
+def test_whole_run_stopped_after_vout_fell_is_read_to_its_end(tmp_path):
+    # VOUT at 0.8 V from 8 us, the deck stops 1 us later
+    whole_table(tmp_path / "whole.txt", parallel_end=True, fall_at=8e-6, end=9.05e-6)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["vout_fell"] == [1]
+    assert figures["frame_kept"] == [0]
+    assert min(figures["vout"]) == pytest.approx(0.8)
+
+
+def test_whole_vout_dip_shorter_than_the_stop_does_not_count(tmp_path):
+    whole_table(tmp_path / "whole.txt", parallel_end=True)
+    code, figures = run("post_whole.py", tmp_path)
+    assert code == 0
+    assert figures["vout_fell"] == [0]
 
 
 def test_whole_garbled_fails(tmp_path):
