@@ -14,16 +14,18 @@ jamrect whole circuit with its controller
 
 * start the pick point at -12 dBm in 2 stages under FORCE, so that its pick is a change
 * The others, -15 dBm among them, join in 4 stages once out of reset, as a sensor that
-* wakes into its load; FORCE costs 3 us of each run it starts.
+* wakes into its load; FORCE costs 1 us of each run it starts.
 .param start_par={abs(pav+12) < 0.5 ? 1 : 0}
 
 * first edge of the join, and the latest end of the run
 * The guard reports ready up to 5 us after the join, so the configuration is kept about
 * 10 to 11 us after it (whole, tt, -12 dBm, 2 uA and ss_cold, -10 dBm, 10 uA). The run
-* stops 1.5 us after the keep (see the end of the frame below), and at t_stop at the latest.
-* FORCE must still be high at the edge where the controller leaves reset (2.3 us).
-.param t_force={start_par ? 2.35u : 0}
-.param t_join={start_par ? 5.25u : 2.25u}
+* stops 1 us after the keep (see the end of the frame below), and at t_stop at the latest.
+* FORCE is sampled at 0.3 us and reaches the state machine through two flops, so it is
+* still taken at the edge where the controller leaves reset (2.3 us); the join follows at
+* the next edge.
+.param t_force={start_par ? 0.35u : 0}
+.param t_join={start_par ? 3.25u : 2.25u}
 .param t_stop={t_join+12.5u}
 .csparam t_stop={t_stop}
 
@@ -58,7 +60,7 @@ vmark_stop mark_stop 0 {t_stop}
 
 * end of the frame, on bench nodes only: the guard is on from the join through both
 * trials and turns off at the keep or an abort. frame_on charges to 1 V once the guard
-* has been on, and kept then ramps at 1 V/us, so it passes 1.5 V 1.5 us after the keep.
+* has been on, and kept then ramps at 1 V/us, so it passes 1 V 1 us after the keep.
 bframe_on 0 frame_on i={(v(guard_on) > 0.6 && v(frame_on) < 1) ? 10u : 0}
 cframe_on frame_on 0 1p
 rframe_on frame_on 0 1T ; a DC path for the operating point, 1 pA at 1 V
@@ -92,7 +94,7 @@ rdown down 0 1T
 .save v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
 
 .control
-stop when v(kept) > 1.5
+stop when v(kept) > 1
 stop when v(down) > 1
 tran 2n $&t_stop 0 100p
 * raw time points: linearize would fill the part after a stop with zeros, up to t_stop

@@ -160,9 +160,9 @@ At ss_cold the cold-start decks cost four times as much a step as at tt: 26.6 mi
 
 The cause was separated later on the circuit of commit ee277bb. With KLU, the whole deck's operating point failed at all four 4-stage points at ff_hot, where Newton's iterations ended in NaN, and at tt with 120 uA. At ss_cold KLU reached it only by source stepping. A 1 us copy of the whole run at ss_cold took 60 s with KLU against 74 s with Sparse 1.3. The whole deck therefore stays on Sparse 1.3. The cold-start decks (startup, clamp and brownout) found their operating points with KLU at every corner, and they now select it. With the clamp and frame changes of the next sections, the clamp run at ss_cold took 268 s and the startup run at ss_cold 389 s (clamp and startup, ss_cold), with the clamp figures equal to those of the Sparse 1.3 run to the fourth digit.
 
-The whole runs could not end at a fixed time. At the slowest points the keep falls 10 to 11 us after the join, and at the fastest about 7 us after it, so one fixed end either cut the frame or paid for several microseconds after it. The deck now stops 1.5 us after the keep. A bench node charges once the guard has been on and then ramps while it is off, and ngspice's stop condition on it ends the transient. The latest end is 12.5 us after the join. The post script accepts a run that ends early only when the ramp has passed its level, and it prints frame_kept and keep_us, the time from the join to the keep. ngspice's linearize interpolates onto the whole span up to the set end and writes zeros after a stop, so the deck writes its raw time points.
+The whole runs could not end at a fixed time. At the slowest points the keep falls 10 to 11 us after the join, and at the fastest about 7 us after it, so one fixed end either cut the frame or paid for several microseconds after it. The deck now stops 1 us after the keep. A bench node charges once the guard has been on and then ramps while it is off, and ngspice's stop condition on it ends the transient. The latest end is 12.5 us after the join. The post script accepts a run that ends early only when the ramp has passed its level, and it prints frame_kept and keep_us, the time from the join to the keep. ngspice's linearize interpolates onto the whole span up to the set end and writes zeros after a stop, so the deck writes its raw time points.
 
-At 0 dBm and 120 uA the frame never kept a configuration at tt: VOUT fell to 0.10 to 0.81 V after the join, the system and its bias went off, and the run went on to its latest end, 17.75 us, at 26 CPU-minutes (whole, tt, 0 dBm, 120 uA). A run also stops once VOUT has spent 1 us in all below 1.0 V after the join, and the post script prints vout_fell. A run that meets vout_reg never spends that long below 1.14 V. The -15 dBm run of sens_m15 now starts in 4 stages like every point but the pick at -12 dBm, since FORCE's synchronisers add 3 us to each run that it starts, and that run came last in the sign-off run's queue.
+At 0 dBm and 120 uA the frame never kept a configuration at tt: VOUT fell to 0.10 to 0.81 V after the join, the system and its bias went off, and the run went on to its latest end, 17.75 us, at 26 CPU-minutes (whole, tt, 0 dBm, 120 uA). With the stop below it took 6.7 minutes. A run also stops once VOUT has spent 1 us in all below 1.0 V after the join, and the post script prints vout_fell. A run that meets vout_reg never spends that long below 1.14 V. The -15 dBm run of sens_m15 now starts in 4 stages like every point but the pick at -12 dBm, because that run comes last in the sign-off run's queue. FORCE itself was held until 2.35 us, past the edge where the controller leaves reset, and the join came three edges later at 5.3 us. The controller samples FORCE at 0.3 us and passes it through two flops, so FORCE released at 0.35 us is still taken at 2.3 us, and the join follows at 3.3 us. A stop 1.5 us after the keep gave the same pass or miss of every row as a stop 1 us after it, with the tables of these runs cut at 1 us (post_whole on the cut tables).
 
 Cold start
 ----------

@@ -217,7 +217,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
    * - R17
      - CI took 75 minutes on 8 cores.
      - major
-     - Whole runs that stop 1.5 us after the frame's keep (12.5 us after the join at the latest) or once VOUT has fallen, eff of two 2 us runs in place of two 16 us ramps, start-up runs of 6 us, KLU for the cold-start decks.
+     - Whole runs that stop 1 us after the frame's keep (12.5 us after the join at the latest) or once VOUT has fallen, eff of two 2 us runs in place of two 16 us ramps, start-up runs of 6 us, KLU for the cold-start decks.
      - CI wall time
      - see the README's CPU table
    * - R18

@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 NAMES = ["vout", "vrect", "vlogic", "parallel_h", "join", "stop", "sag", "kept", "down"]
-# the deck stops once kept passes 1.5 V, 1.5 us after the frame's keep; kept ramps at 1 V/us
-KEPT_STOP = 1.5
+# the deck stops once kept passes 1 V, 1 us after the frame's keep; kept ramps at 1 V/us
+KEPT_STOP = 1.0
 KEPT_SLOPE = 1e6
 # or once VOUT has spent 1 us in all below 1.0 V after the join, where down passes 1 V
 DOWN_STOP = 1.0
@@ -39,7 +39,7 @@ def main():
     stopped = kept_end >= KEPT_STOP * (1 - 1e-3) or down_end >= DOWN_STOP * (1 - 1e-3)
     if x[-1] < latest * (1 - 1e-6) and not stopped:
         raise measure.MeasureError(f"the run ends at {x[-1]}, before the frame's keep, before VOUT's fall and before {latest}")
-    # the window ends where the run ends: 1.5 us after the keep, or at the latest end
+    # the window ends where the run ends: 1 us after the keep, after VOUT's fall, or at the latest end
     stop = x[-1]
 
     # join and frame

@@ -146,8 +146,8 @@ def test_whole_run_that_ends_early_fails(tmp_path):
 
 
 def test_whole_run_stopped_after_the_keep_is_read_to_its_end(tmp_path):
-    # kept 11.1 us, the deck stops 1.5 us later, before the latest end
-    whole_table(tmp_path / "whole.txt", parallel_end=True, keep_at=9.5e-6, end=11.0e-6)
+    # kept at 9.5 us, the deck stops 1 us later, before the latest end
+    whole_table(tmp_path / "whole.txt", parallel_end=True, keep_at=9.5e-6, end=10.5e-6)
     code, figures = run("post_whole.py", tmp_path)
     assert code == 0
     assert figures["frame_kept"] == [1]
@@ -156,7 +156,7 @@ def test_whole_run_stopped_after_the_keep_is_read_to_its_end(tmp_path):
 
 
 def test_whole_run_that_stops_before_the_keep_has_passed_fails(tmp_path):
-    whole_table(tmp_path / "whole.txt", parallel_end=True, keep_at=9.5e-6, end=10.5e-6)
+    whole_table(tmp_path / "whole.txt", parallel_end=True, keep_at=9.5e-6, end=10.2e-6)
     code, figures = run("post_whole.py", tmp_path)
     assert code != 0
     assert "vout" not in figures
