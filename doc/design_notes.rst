@@ -245,6 +245,8 @@ The whole bench did not save the latch, so the sign-off runs could not say wheth
 
 The -12 dBm runs held FORCE until the controller left reset, joined at 5.25 us and, at 11.5 us after the join, ended at 16.75 us. FORCE is now left low. These runs start VRECT, the halves and the core's inner nodes at the levels of 2 stages (VRECT 1.9 V), join at 2.25 us in 4 stages like the others, and end at 13.75 us. The logic then kept 4 stages at tt and at ff_hot, with VOUT within 1.209 to 1.252 V and 1.219 to 1.249 V, and the latch stayed clear (whole, -12 dBm, 2 uA, extracted core, working tree after commit e85234d). Series won here with VRECT still rising from the 2-stage level, so the margin of the pick at -12 dBm is small and was not measured.
 
+That paragraph describes runs without FORCE that are not in the bench: the -12 dBm runs start in 2 stages under FORCE again, released at 0.35 us (see Benches). With the frame's changes back in, the whole runs before this landing's sign-off run (extracted core, working tree) gave the following. At -10 dBm the points at tt and ss_cold kept VOUT within 1.181 to 1.243 V, against 0.653 V at ss_cold, -10 dBm and 10 uA before. At ff_hot, -10 dBm and 10 uA the sag latch set, the rectifier was in 2 stages at the join, and VOUT and VLOGIC fell to 0.960 V. At 0 dBm VOUT rose to 1.26 to 1.30 V at every corner while VRECT climbed by about 0.4 V over the frame. The frame kept 4 stages at -12 dBm and 2 uA at tt and ss_cold and 2 at ff_hot, and at 0 dBm and 120 uA VOUT fell to 0.52 to 0.84 V after the join at every corner, so no frame kept a configuration there. The sag latch's fall rule, the crest park and the abort rejoin are thus the recorded attempts toward pick_high, sag_clear and vlogic, and the runs above their best figures.
+
 LDO under large signals
 -----------------------
 
