@@ -158,7 +158,7 @@ The whole deck cost about 6 CPU-minutes a simulated microsecond (hand runs of 0.
 
 At ss_cold the cold-start decks cost four times as much a step as at tt: 26.6 minutes for the 6 us startup run and 24.7 minutes for the 3 us clamp run of the sign-off run on commit ee277bb. With ngspice's accounting on, a 1 us copy of the startup run made the same 37,000 Newton iterations at both corners, but Sparse 1.3 spent 173 s factoring at ss_cold against 6 s at tt. KLU factors the same matrices in a fraction of that, and the waveforms of the two solvers agree to 0.03 mV over 0.5 us at ss_cold and exactly at tt. With KLU the startup run at ss_cold and -10 dBm took 13 minutes in place of 26.6, and a 1 us copy of the whole run at tt took 56.8 s in place of 62.6 s with VOUT within 1 uV. In the sign-off run of commit 40a0500, though, KLU reported singular matrices at floating shifter nodes (xdown_decision.inb, xdown_ready.inb) in the operating points of the whole runs, and two ff_hot runs found no operating point at all. Those runs also held the circuit changes described under Changes taken back, so the cause was not separated at the time.
 
-The cause was separated later on the circuit of commit ee277bb. With KLU, the whole deck's operating point failed at all four 4-stage points at ff_hot, where Newton's iterations ended in NaN, and at tt with 120 uA. At ss_cold KLU reached it only by source stepping. A 1 us copy of the whole run at ss_cold took 60 s with KLU against 74 s with Sparse 1.3. The whole deck therefore stays on Sparse 1.3. The cold-start decks (startup, clamp and brownout) found their operating points with KLU at every corner, and they now select it. With the clamp and frame changes of the next sections, the clamp run at ss_cold took 268 s and the startup run at ss_cold 389 s (clamp and startup, ss_cold), with the clamp figures equal to those of the Sparse 1.3 run to the fourth digit.
+The cause was separated later on the circuit of commit ee277bb. With KLU, the whole deck's operating point failed at all four 4-stage points at ff_hot, where Newton's iterations ended in NaN, and at tt with 120 uA. At ss_cold KLU reached it only by source stepping. A 1 us copy of the whole run at ss_cold took 60 s with KLU against 74 s with Sparse 1.3. The whole deck therefore stays on Sparse 1.3. The cold-start decks (startup, clamp and brownout) found their operating points with KLU at every corner, and the startup and clamp decks now select it. The brown-out deck did too on the circuit of commit ee277bb, but once it started the sag latch clear and the core on its steps, its operating point at tt failed with KLU ("Transient op failed, timestep too small", brownout, tt), so it stays on Sparse 1.3. With the clamp and frame changes of the next sections, the clamp run at ss_cold took 268 s and the startup run at ss_cold 389 s (clamp and startup, ss_cold), with the clamp figures equal to those of the Sparse 1.3 run to the fourth digit.
 
 The whole runs could not end at a fixed time. At the slowest points the keep falls 10 to 11 us after the join, and at the fastest about 7 us after it, so one fixed end either cut the frame or paid for several microseconds after it. The deck now stops 1 us after the keep. A bench node charges once the guard has been on and then ramps while it is off, and ngspice's stop condition on it ends the transient. The latest end is 12.5 us after the join. The post script accepts a run that ends early only when the ramp has passed its level, and it prints frame_kept and keep_us, the time from the join to the keep. ngspice's linearize interpolates onto the whole span up to the set end and writes zeros after a stop, so the deck writes its raw time points.
 
