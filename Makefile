@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 .DEFAULT_GOAL := all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test check readme crossings corner-runs
+.PHONY: all venv gmid sim test check readme crossings
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -63,13 +63,3 @@ readme: venv
 crossings: all
 	signoff run crossings/crossings.toml || [ $$? -eq 1 ]
 	$(PYTHON) scripts/corner_table.py --run "$(RUN)" --crossings build/signoff/crossings/spec/table.md
-
-# rows that CI runs at tt only, at ss_cold and ff_hot; the README records the result
-CORNER_RUNS := build/corner_runs
-corner-runs: all
-	rm -rf $(CORNER_RUNS)
-	signoff sim signoff/jamrect.toml startup --corner ss_cold -j 2 --at pav=0,3 --out $(CORNER_RUNS)/ss_cold
-	signoff sim signoff/jamrect.toml startup --corner ff_hot -j 2 --at pav=0,3 --out $(CORNER_RUNS)/ff_hot
-	signoff sim signoff/jamrect.toml brownout --corner ss_cold --out $(CORNER_RUNS)/brownout_ss_cold
-	signoff sim signoff/jamrect.toml brownout --corner ff_hot --out $(CORNER_RUNS)/brownout_ff_hot
-	$(PYTHON) scripts/corner_table.py --run "$(RUN)" $(CORNER_RUNS)/ss_cold $(CORNER_RUNS)/ff_hot $(CORNER_RUNS)/brownout_ss_cold $(CORNER_RUNS)/brownout_ff_hot

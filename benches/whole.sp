@@ -29,8 +29,9 @@ jamrect whole circuit with its controller
 .param t_stop={t_join+12.5u}
 .csparam t_stop={t_stop}
 
-* settled VRECT of the starting configuration, from earlier runs of this deck
-.param vrect_guess={start_par ? 1.9 : (pav < -13 ? 1.6 : (pav > -3 ? (iload > 50u ? 1.5 : 2.4) : (iload > 5u ? 2.2 : 2.4)))}
+* VRECT starts at the clamp's level of the starting configuration, where it settles
+* wherever the power is in surplus; elsewhere it falls from there
+.param vrect_guess={start_par ? 1.45 : 1.5}
 
 * antenna and matching network
 vant src 0 dc 0 sin(0 {vpk} 868meg)

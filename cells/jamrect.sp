@@ -19,7 +19,7 @@ xmp_clamp ibias_clamp bias_clamp vrect vrect sg13_hv_pmos w=1u l=4u
 
 * regulator and logic supply
 xldo vrect vout vss vref ibias_ldo ldo_off_h trim0 trim1 ldo
-xsupervisor vout vlogic vss reset_n supervisor
+xsupervisor vout vlogic vss reset_n nobias_h supervisor
 
 * comparator on the two halves
 xcomp vss half_a half_b strobe_h decision_h strongarm
@@ -63,6 +63,7 @@ xp_reset resetting_h running_h vrect vrect sg13_hv_pmos w=0.6u l=0.4u
 * while VLOGIC stays above the supervisor's falling trip.
 xm_nobias_up nobias_h vss vrect vrect sg13_hv_pmos w=0.3u l=400u ; 10 to 50 nA over 1.45 to 2.5 V, under the copy
 xm_nobias_dn nobias_h ibias vss vss sg13_hv_nmos w=4u l=4u ; four IBIAS units: the pull-up's channel charge lifts nobias_h on a fast fall of VRECT, and this clears it in 0.3 us
+xc_nobias nobias_h vrect cap_cmim w=8u l=8u ; 0.1 pF, lifts nobias_h with VRECT while the pull-up is still off below its threshold
 
 * sag latch acts only while the holds are not both high, which is FORCE once out of reset
 xn_free_a free_h hold_a_h free_s vss sg13_hv_nmos w=0.6u l=0.45u ; two in series

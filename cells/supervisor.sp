@@ -1,14 +1,19 @@
 * jamrect logic supply supervisor
-.subckt supervisor vout vlogic vss reset_n
+.subckt supervisor vout vlogic vss reset_n nobias_h
 
-* switch and its well, which follows the higher of VOUT and VLOGIC
-xmsw vlogic swg vout swell sg13_lv_pmos w=20u l=0.13u ng=4 ; under 5 mV drop at 10 uA of logic current
-xmwa swell vlogic vout swell sg13_lv_pmos w=1u l=0.13u
-xmwb swell vout vlogic swell sg13_lv_pmos w=1u l=0.13u
+* join, closed once IBIAS is present
+* VLOGIC's 20 pF would otherwise load VOUT through a cold start and slow it. The
+* gate is the VRECT-domain nobias_h, so the join opens again in a brown-out.
+xmjoin vsup nobias_h vout vout sg13_hv_pmos w=2u l=1u ; about 10 uA saturated, 20 kohm closed, 20 mV at the logic's 1 uA
 
-* switch gate, an inverter from VLOGIC on VOUT, so the switch opens once VOUT falls well below VLOGIC
-xmgp swg vout vlogic vlogic sg13_lv_pmos w=0.5u l=0.5u ; strong, trips near VLOGIC less 0.3 V
-xmgn swg vout vss vss sg13_lv_nmos w=0.3u l=4u ; weak
+* switch and its well, which follows the higher of the joined VOUT and VLOGIC
+xmsw vlogic swg vsup swell sg13_lv_pmos w=20u l=0.13u ng=4 ; under 5 mV drop at 10 uA of logic current
+xmwa swell vlogic vsup swell sg13_lv_pmos w=1u l=0.13u
+xmwb swell vsup vlogic swell sg13_lv_pmos w=1u l=0.13u
+
+* switch gate, an inverter from VLOGIC on the joined VOUT, so the switch opens once VOUT falls well below VLOGIC
+xmgp swg vsup vlogic vlogic sg13_lv_pmos w=0.5u l=0.5u ; strong, trips near VLOGIC less 0.3 V
+xmgn swg vsup vss vss sg13_lv_nmos w=0.3u l=4u ; weak
 
 * logic reservoir
 xcl vlogic vss cap_cmim w=115u l=115u ; 20 pF
@@ -38,6 +43,7 @@ xmop reset_n det vlogic vlogic sg13_lv_pmos w=0.5u l=0.13u
 xmon reset_n det vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 Cwire_swg swg vss 2f
+Cwire_vsup vsup vss 3f
 Cwire_det det vss 2f
 Cwire_m m vss 1f
 Cwire_t2 t2 vss 1f

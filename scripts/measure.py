@@ -112,8 +112,9 @@ def drift(x, y, span):
 
 def run_folder():
     """The folder of the run that a post script reads: its argument, else $SIGNOFF_DIR."""
-    if len(sys.argv) > 1:
-        return Path(sys.argv[1])
+    folders = [word for word in sys.argv[1:] if not word.startswith("--")]
+    if folders:
+        return Path(folders[0])
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
     raise MeasureError("no run folder: give it as the argument or in SIGNOFF_DIR")

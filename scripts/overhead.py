@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Control overhead: the macro's current over a frame at three VRECT levels, plus the logic's."""
+"""Control overhead: the macro's current over a frame at two VRECT levels under the clamp's onset, plus the logic's."""
 import os
 import re
 import subprocess
@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "overhead"
-LEVELS = ("1.45", "1.8", "2.4")
+LEVELS = ("1.3", "1.4")
 
 
 class OverheadError(Exception):

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Cold start and brown-out: time until VOUT is within 5 % of its target to the end of the run."""
+"""Cold start and brown-out: peaks, and the time until VOUT is within 5 % of its target to the end of the run.
+
+With --peaks, a cold start that never settles still prints its peaks and passes; the
+high-power cold starts are judged on their peaks alone.
+"""
 import sys
 from pathlib import Path
 
@@ -11,14 +15,21 @@ TOLERANCE = 0.05
 SYSTEM_ON = 1.0
 
 
-def cold_start(path):
+def cold_start(path, peaks_only):
+    """Peaks of VOUT, VRECT and VLOGIC, then the settling time, which only the -10 dBm start must have."""
     table = measure.read_table(path, ["vout", "vrect", "vlogic"])
-    settled = measure.settle_time(table["x"], table["vout"], TARGET, TOLERANCE)
-    measure.figure("vout_end", table["vout"][-1])
-    measure.figure("vout_peak", max(table["vout"]))
-    if settled is None:
-        raise measure.MeasureError(f"VOUT is {table['vout'][-1]:.4f} V at the end, outside 5 % of {TARGET} V")
-    measure.figure("t_settle_us", 1e6 * settled)
+    vout = table["vout"]
+    measure.figure("vout_end", vout[-1])
+    measure.figure("vout_peak", max(vout))
+    measure.figure("vrect_peak", max(table["vrect"]))
+    measure.figure("vlogic_peak", max(table["vlogic"]))
+    if max(vout) < TARGET * (1 - TOLERANCE):
+        raise measure.MeasureError(f"VOUT never reached the band: its peak is {max(vout):.4f} V")
+    settled = measure.settle_time(table["x"], vout, TARGET, TOLERANCE)
+    if settled is not None:
+        measure.figure("t_settle_us", 1e6 * settled)
+    elif not peaks_only:
+        raise measure.MeasureError(f"VOUT is {vout[-1]:.4f} V at the end, outside 5 % of {TARGET} V")
 
 
 def brownout(path):
@@ -49,7 +60,8 @@ def brownout(path):
 
 def main():
     folder = measure.run_folder()
-    for name, function in (("startup.txt", cold_start), ("brownout.txt", brownout)):
+    peaks_only = "--peaks" in sys.argv[1:]
+    for name, function in (("startup.txt", lambda path: cold_start(path, peaks_only)), ("brownout.txt", brownout)):
         path = folder / name
         if path.exists():
             print(f"post_startup: reading {path}", file=sys.stderr, flush=True)

@@ -1,4 +1,4 @@
-"""Tables of the runs outside CI from sign-off tables with known content."""
+"""The crossing runs' table from sign-off tables with known content."""
 import sys
 from pathlib import Path
 
@@ -17,13 +17,6 @@ def test_rst_table_keeps_every_cell():
     assert text.startswith(".. list-table::")
     assert text.count("   * - ") == len(rows) + 1
     assert "29.271" in text and "1.1822" in text
-
-
-def test_readme_section_names_each_corner():
-    rows = readme_table.read_rows(CASES / "signoff_table.md")
-    block = corner_table.section([("ss_cold", rows), ("ff_hot", rows)], "a test run")
-    assert block.startswith(corner_table.BEGIN) and block.endswith(corner_table.END)
-    assert "Corner `ss_cold`" in block and "Corner `ff_hot`" in block
 
 
 def test_missing_crossing_table_fails(tmp_path):

@@ -13,28 +13,28 @@ NAMES = [f"macro_ua_{level}" for level in overhead.LEVELS]
 
 def test_reads_each_level():
     found = overhead.read_figures((CASES / "overhead_macro_log.txt").read_text(), NAMES)
-    assert found == {"macro_ua_1.45": 2.4123, "macro_ua_1.8": 2.6008, "macro_ua_2.4": 3.1019}
+    assert found == {"macro_ua_1.3": 2.4123, "macro_ua_1.4": 2.6008}
 
 
 def test_adds_the_logic_to_each_level():
     found = overhead.read_figures((CASES / "overhead_macro_log.txt").read_text(), NAMES)
-    assert overhead.totals(found, 1.5) == {"1.45": pytest.approx(3.9123), "1.8": pytest.approx(4.1008), "2.4": pytest.approx(4.6019)}
+    assert overhead.totals(found, 1.5) == {"1.3": pytest.approx(3.9123), "1.4": pytest.approx(4.1008)}
 
 
 def test_missing_level_fails():
-    text = (CASES / "overhead_macro_log.txt").read_text().replace("macro_ua_1.8 = 2.6008\n", "")
-    with pytest.raises(overhead.OverheadError, match="macro_ua_1.8"):
+    text = (CASES / "overhead_macro_log.txt").read_text().replace("macro_ua_1.4 = 2.6008\n", "")
+    with pytest.raises(overhead.OverheadError, match="macro_ua_1.4"):
         overhead.read_figures(text, NAMES)
 
 
 def test_garbled_value_fails():
-    text = (CASES / "overhead_macro_log.txt").read_text().replace("3.1019", "3.1o19")
+    text = (CASES / "overhead_macro_log.txt").read_text().replace("2.6008", "2.6o08")
     with pytest.raises(overhead.OverheadError, match="garbled"):
         overhead.read_figures(text, NAMES)
 
 
 def test_repeated_value_fails():
-    text = (CASES / "overhead_macro_log.txt").read_text() + "macro_ua_2.4 = 9.9\n"
+    text = (CASES / "overhead_macro_log.txt").read_text() + "macro_ua_1.4 = 9.9\n"
     with pytest.raises(overhead.OverheadError):
         overhead.read_figures(text, NAMES)
 

@@ -18,8 +18,8 @@ def write_table(path, x, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run(script, folder):
-    result = subprocess.run([sys.executable, str(SCRIPTS / script), str(folder)], capture_output=True, text=True)
+def run(script, folder, *options):
+    result = subprocess.run([sys.executable, str(SCRIPTS / script), *options, str(folder)], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -303,3 +303,46 @@ def test_startup_peak_is_the_overshoot(tmp_path):
     assert code == 0
     assert figures["vout_peak"] == [pytest.approx(1.3, abs=2e-3)]
     assert figures["vout_end"] == [pytest.approx(1.2, abs=1e-3)]
+
+
+def overshoot_table(path, vout_peak, vout_final, vrect_peak=1.5, vlogic_lag=0.0):
+    import math
+
+    # VOUT rises to its peak at 1 us, then decays to its final value; VRECT peaks at 0.5 us
+    x = times(1001, 6e-6)
+    vout = [min(vout_peak * t / 1e-6, vout_final + (vout_peak - vout_final) * math.exp(-(t - 1e-6) / 0.5e-6)) for t in x]
+    vrect = [min(vrect_peak * t / 0.5e-6, vrect_peak - 0.2 * min(1.0, (t - 0.5e-6) / 1e-6)) if t > 0.5e-6 else vrect_peak * t / 0.5e-6 for t in x]
+    vlogic = [max(0.0, value - vlogic_lag) for value in vout]
+    write_table(path, x, [vout, vrect, vlogic])
+
+
+def test_peaks_of_every_rail(tmp_path):
+    overshoot_table(tmp_path / "startup.txt", 1.25, 1.2, vrect_peak=1.7, vlogic_lag=0.05)
+    code, figures = run("post_startup.py", tmp_path, "--peaks")
+    assert code == 0
+    assert figures["vout_peak"] == [pytest.approx(1.25, abs=2e-3)]
+    assert figures["vrect_peak"] == [pytest.approx(1.7, abs=2e-3)]
+    assert figures["vlogic_peak"] == [pytest.approx(1.20, abs=2e-3)]
+
+
+def test_peaks_printed_when_vout_never_settles(tmp_path):
+    # overshoots to 2.5 V and stays at 1.9 V: the peaks decide, so the run is measured
+    overshoot_table(tmp_path / "startup.txt", 2.5, 1.9, vrect_peak=3.3)
+    code, figures = run("post_startup.py", tmp_path, "--peaks")
+    assert code == 0
+    assert figures["vout_peak"] == [pytest.approx(2.5, abs=5e-3)]
+    assert figures["vrect_peak"] == [pytest.approx(3.3, abs=5e-3)]
+    assert "t_settle_us" not in figures
+
+
+def test_unsettled_start_without_peaks_option_fails(tmp_path):
+    overshoot_table(tmp_path / "startup.txt", 2.5, 1.9)
+    code, figures = run("post_startup.py", tmp_path)
+    assert code != 0
+    assert figures["vout_peak"] == [pytest.approx(2.5, abs=5e-3)]
+
+
+def test_start_that_never_reaches_the_band_fails(tmp_path):
+    overshoot_table(tmp_path / "startup.txt", 1.0, 1.0)
+    code, _ = run("post_startup.py", tmp_path, "--peaks")
+    assert code != 0

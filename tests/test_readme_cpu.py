@@ -51,3 +51,32 @@ def test_run_without_deck_fails(tmp_path):
 def test_missing_spec_fails(tmp_path):
     with pytest.raises(readme_table.TableError, match="missing"):
         readme_table.bench_times(tmp_path / "spec")
+
+
+def test_transistors_count_every_copy_of_a_subcircuit(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt inv a y vdd vss\nxp y a vdd vdd sg13_lv_pmos w=1u l=0.13u\nxn y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends inv\n"
+        ".subckt buf a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv\nxs y vss vss sg13_hv_nmos w=1u l=1u\nc1 y vss 1f\n.ends buf\n"
+    )
+    (tmp_path / "run.sp").write_text("title\nxb in out vdd 0 buf\nxi out o2 vdd 0 inv\nxc a b 0 cap_cmim w=5u l=5u\n")
+    assert readme_table.transistors([tmp_path / "cells.spice", tmp_path / "run.sp"]) == 7
+
+
+def test_whole_cost_over_every_run(tmp_path):
+    for name, seconds, span in (("a", 600.0, 10e-6), ("b", 1800.0, 20e-6)):
+        make_run(tmp_path / name, 0.0, seconds)
+        (tmp_path / name / "cells.spice").write_text(".subckt inv a y vss\nxn y a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends inv\n")
+        (tmp_path / name / "run.sp").write_text("title\nx1 a b 0 inv\n")
+        (tmp_path / name / "whole.txt").write_text(f"0 1.2\n{span / 2:.6e} 1.2\n{span:.6e} 1.2\n")
+        for file, stamp in (("run.sp", 0.0), ("cells.spice", 0.0), ("whole.txt", seconds)):
+            os.utime(tmp_path / name / file, (stamp, stamp))
+    count, rate = readme_table.whole_cost(tmp_path)
+    assert count == 1
+    # 2400 s over 30 us
+    assert rate == pytest.approx(80.0)
+
+
+def test_garbled_whole_table_fails(tmp_path):
+    (tmp_path / "whole.txt").write_text("0 1.2\nnot numbers\n")
+    with pytest.raises(readme_table.TableError, match="numbers"):
+        readme_table.simulated_us(tmp_path / "whole.txt")

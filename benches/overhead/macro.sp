@@ -3,8 +3,10 @@
 .include cells/jamrect.sp
 .include benches/lib/system.sp
 
-* RF absent, VRECT held by a supply at each of three levels
-.param vrect_level=1.45
+* RF absent, VRECT held by a supply at two levels under the clamp's onset
+* At low power the macro lives there. At the clamp's level the shunt carries the
+* rectifier's surplus, which is regulation and not overhead.
+.param vrect_level=1.3
 rant ant 0 50
 xmn ant rfin 0 mn
 vrect_supply vrect_src 0 {vrect_level}
@@ -21,9 +23,8 @@ cen en 0 5f
 * one frame on the macro's controls, from its 2 us start
 * Half B is held for two cycles and half A for three with the strobe in the last, then both
 * are joined for the rest of the 64 cycles. Each control is driven from VLOGIC through a
-* cell's output resistance. The configuration stays series: at a held VRECT above the
-* 2-stage clamp level the clamp would shunt, which is regulation and not overhead. The
-* logic's own current is simulated apart.
+* cell's output resistance. The configuration stays series, as at low power. The logic's
+* own current is simulated apart.
 .param t0=2u
 vframe_hold_b frame_hold_b 0 pwl(0 0 {t0} 0 {t0+1n} 1 {t0+2u} 1 {t0+2u+1n} 0)
 vframe_hold_a frame_hold_a 0 pwl(0 0 {t0+2u} 0 {t0+2u+1n} 1 {t0+5u} 1 {t0+5u+1n} 0)
@@ -42,15 +43,15 @@ cdecision decision 0 2f
 cabort abort 0 2f
 cready ready 0 2f
 
-* A 1 Tohm shunt on every node lets the operating point at 1.8 V converge past the
-* reservoir's well diodes.
+* A 1 Tohm shunt on every node lets the operating point converge past the reservoir's
+* well diodes.
 .options rshunt=1e12
 .ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_level} v(xdut.half_a)={vrect_level} v(xdut.half_b)={vrect_level}
 .save i(vrect_supply)
 
 * average over exactly one frame at each VRECT
 .control
-set levels = ( 1.45 1.8 2.4 )
+set levels = ( 1.3 1.4 )
 foreach level $levels
   alterparam vrect_level = $level
   reset
