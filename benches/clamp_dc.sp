@@ -1,55 +1,37 @@
-* jamrect clamp static law
+* jamrect clamp levels and onset
 
-* parallel_h follows VRECT when set
-.param parallel=0 biased=1
-
-* rectifier as a current source into VRECT
-irect 0 vrect dc 10u
-bpar par 0 v={parallel}*v(vrect)
-
-* system reference and bias
-vrefsys vrefsys 0 {0.6*biased}
-rref vrefsys vref 10k
-ibias 0 ibias {100n*biased}
-
-xclamp vrect 0 vref ibias par clamp
-
-* leakage copy, series at 2.0 V
-vleak vl 0 2.0
-vparl parl 0 0
-ibiasl 0 ibiasl {100n*biased}
-xleak vl 0 vref ibiasl parl clamp
+* one supply swept for the levels, one ammeter for each clamp
+vsweep vs 0 1.3
+vstart vs vstart 0
+vpar vs vpar 0
+vser vs vser 0
+xstart vstart 0 vstart vstart clamp
+xpar vpar 0 vpar 0 clamp
+xser vser 0 0 0 clamp
 
 .control
-let ishunt = vector(4)
-let ishunt[0] = 10u
-let ishunt[1] = 100u
-let ishunt[2] = 1m
-let ishunt[3] = 2m
-foreach bias 1 0
-  alterparam biased = $bias
-  foreach config 0 1
-    alterparam parallel = $config
-    reset
-    let k = 0
-    while k < 4
-      alter irect ishunt[k]
-      op
-      let vc = v(vrect)
-      let ik = ishunt[k]
-      echo "bias $bias, parallel $config, ishunt $&ik A"
-      echo "vclamp = $&vc"
-      let k = k + 1
-    end
-  end
-  alterparam parallel = 0
-  reset
-  op
-  let il = -i(vleak) * 1e9
-  if $bias = 1
-    echo "ileak_na = $&il"
-  else
-    echo "ileak_nobias_na = $&il"
+* take the onset at 1.30 V with IBIAS present
+op
+let ion_par = i(vpar) * 1e9
+let ion_ser = i(vser) * 1e9
+echo "onset in 2 stages"
+echo "ionset_na = $&ion_par"
+echo "onset in 4 stages"
+echo "ionset_na = $&ion_ser"
+
+* sweep VRECT and read each level at its shunt current
+dc vsweep 0.8 2.0 1m
+foreach load 10u 100u 1m 2m
+  meas dc v_start when i(vstart)=$load
+  meas dc v_par when i(vpar)=$load
+  meas dc v_ser when i(vser)=$load
+  echo "levels at $load A: start, 2 stages, 4 stages"
+  echo "vclamp = $&v_start"
+  echo "vclamp = $&v_par"
+  echo "vclamp = $&v_ser"
+  if $load = 1m
+    let step = (v_ser - v_par) * 1000
+    echo "level_step_mv = $&step"
   end
 end
 .endc

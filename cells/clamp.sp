@@ -1,74 +1,83 @@
 * jamrect shunt clamp
-.subckt clamp vrect vss vref ibias parallel_h
+.subckt clamp vrect vss parallel_h nobias_h
 
-* sense divider, taps at 0.25 and 0.3 of VRECT
-xrtop vrect t30 vss rhigh w=0.5u l=400u b=41 ; 42 units of 1.14 Mohm, 29 nA at 2.0 V in all
-xrmid t30 t25 vss rhigh w=0.5u l=400u b=2 ; 3 units
-xrbot t25 vss vss rhigh w=0.5u l=400u b=14 ; 15 units
+* sense divider, fixed, 100 units of 1.18 Mohm
+xr_low t_low vss vss rhigh w=0.5u l=400u b=30 ; 31 units, thin gate at 0.31 of VRECT
+xr_mid tap4 t_low vss rhigh w=0.5u l=392.4u b=28 ; 28.45 units
+xr_step tap2 tap4 vss rhigh w=0.5u l=324u b=0 ; 0.81 units, the 4-stage step
+xr_start taps tap2 vss rhigh w=0.5u l=409.6u b=4 ; 5.12 units
+xr_top vrect taps vss rhigh w=0.5u l=407.3u b=33 ; 34.62 units
 
-* Each tap gets the same ratio from a capacitor to VRECT as from the
-* resistors, against the rhigh's own 0.34 pF and 0.86 pF at the taps.
-* Without them the sense node settles in about 10 us after a step.
-xc25 t25 vrect cap_cmim w=9u l=9u ; 0.12 pF
-xc30 t30 vrect cap_cmim w=15.6u l=15.6u ; 0.37 pF
+* The rhigh's own capacitance to the substrate is about 38 fF a unit. Each tap gets
+* a capacitor to VRECT in the ratio of the resistors, so the taps follow VRECT on a fast edge.
+xc_low t_low vrect cap_cmim w=18.4u l=18.4u ; 0.51 pF
+xc_tap4 tap4 vrect cap_cmim w=23.3u l=23.3u ; 0.81 pF
+xc_tap2 tap2 vrect cap_cmim w=10.7u l=10.7u ; 0.17 pF
+xc_taps taps vrect cap_cmim w=30.9u l=30.9u ; 1.43 pF
 
-* threshold select, 2.4 V in series and 2.0 V in parallel
-xmip parb parallel_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-xmin parb parallel_h vss vss sg13_hv_nmos w=0.5u l=0.5u
-xms25 t25 parb sense vss sg13_hv_nmos w=0.5u l=0.5u
-xms30 t30 parallel_h sense vss sg13_hv_nmos w=0.5u l=0.5u
+* level select, 2 or 4 stages
+xm_par_p par_n parallel_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xm_par_n par_n parallel_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xm_sel2 opt par_n tap2 tap2 sg13_hv_pmos w=4u l=0.5u ; well on the tap, its gate swings only the tap voltage
+xm_sel4 opt parallel_h tap4 tap4 sg13_hv_pmos w=4u l=0.5u
 
-* bias from IBIAS, which flows into the pin
-xmb nb nb vss vss sg13_hv_nmos w=1u l=2u ; 100 nA reference
-xmbc ibias ibias nb vss sg13_lv_nmos w=2u l=1u ; lifts the pin to about 0.9 V to drive the replica cascode
-xmbr pr nb vss vss sg13_hv_nmos w=0.5u l=10u ; 10 nA floor
-xmbd gc ibias vss vss sg13_hv_nmos w=4u l=0.5u ; driven from the pin, tens of uA, holds the coarse gate down while IBIAS is present
+* start level while nobias_h is high
+xm_sels selr start_n taps taps sg13_hv_pmos w=4u l=0.5u
+xm_selo selr start opt opt sg13_hv_pmos w=4u l=0.5u
 
-* tail from the floor plus a replica of the fine shunt
-xmrep rep gf vss vss sg13_hv_nmos w=2u l=0.5u ; 1/100 of the shunt, slew and integrator speed scale with the shunt current
-xmrc pr ibias rep vss sg13_hv_nmos w=10u l=0.5u ; off without IBIAS, so the replica can't latch the shunt on
-xmpr pr pr vrect vrect sg13_hv_pmos w=4u l=1u ; 20 uA at 2 mA of shunt current
-xmpt tail pr vrect vrect sg13_hv_pmos w=8u l=1u ; twice the reference
+* PMOS wells on the taps
+xw_tap2 tap2 tap2 vss isolbox w=6u l=4u
+xw_tap4 tap4 tap4 vss isolbox w=6u l=4u
+xw_taps taps taps vss isolbox w=6u l=4u
+xw_opt opt opt vss isolbox w=6u l=4u
 
-* gain stage, integrating onto the fine gate
-xmps dm sense tail vrect sg13_hv_pmos w=4u l=1u ; gm/ID 25 at the 10 nA floor
-xmpv gf vref tail vrect sg13_hv_pmos w=4u l=1u ; matched to xmps
-xmnd dm dm vss vss sg13_hv_nmos w=4u l=1u ; wide, so the mirror adds no offset at 10 uA a side
-xmno gf dm vss vss sg13_hv_nmos w=4u l=1u
-xmk gf gf vss vss sg13_hv_nmos w=0.5u l=50u ; leaker, 0.4 nA at the 10 uA point
+* The thick gate slides to a new tap through 4.7 Mohm, so VRECT moves in about 1 us.
+xr_slide sel selr vss rhigh w=0.5u l=400u b=3 ; 4 units
+xc_sel sel vrect cap_cmim w=10u l=10u ; 0.15 pF, with the rhigh and the gate in the 2-stage ratio
 
-* Without IBIAS nobias is high and shorts the fine gate, because a ramp through
-* xcf would otherwise turn the shunt on and stall the start-up, and with VREF
-* absent the gain stage would leave the shunt drawing from a charged buffer.
-xcnb nobias vrect cap_cmim w=12u l=12u ; 0.2 pF, 60 nA at 0.3 V/us
-xmnn nobias ibias vss vss sg13_hv_nmos w=2u l=0.5u ; driven from the pin, holds it low against fast ramps while biased
-xmnw nobias vss vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at 2.4 V, holds the fine gate low whenever IBIAS is absent, ramp or not
-xmsw gf nobias vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the xcf current from VRECT of 0.6 V up
+* delay after nobias_h falls
+xm_hold start_n nobias_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xr_delay vrect start_n vss rhigh w=0.5u l=400u b=7 ; 9.4 Mohm
+xc_delay start_n vss cap_cmim w=8u l=8u ; 0.1 pF
+xm_start_p start start_n vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xm_start_n start start_n vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* Above the zero of the gain stage (G/xcf, a few kHz to 2 MHz) the gate
-* follows VRECT through xcf, so the shunt acts as a diode and the loop has
-* its one pole on VRECT. Crossover is 0.5 to 300 MHz over 10 uA to 1 mA and
-* 5 to 65 pF, and stays below the shunt's own transit frequency.
-xcf gf vrect cap_cmim w=32u l=32u ; 1.5 pF, about four times the shunt's gate capacitance
-xmsf vrect gf vss vss sg13_hv_nmos w=200u l=0.5u ng=20 ; 2 mA at Vgs 0.87 V, tt
+* reference current for the tail
+xm_ref nr vss vrect vrect sg13_hv_pmos w=0.3u l=400u ; about 10 nA at 1.45 V
+xm_ref_d nr nr vss vss sg13_hv_nmos w=1u l=4u
+xm_tail s nr vss vss sg13_hv_nmos w=1u l=4u
 
-* coarse clamp, stack reference mirrored onto its own shunt and gate resistor
-xmkp pc pc vrect vrect sg13_hv_pmos w=1u l=2u
-xmk1 pc pc k1 vss sg13_hv_nmos w=1u l=2u
-xmk2 k1 k1 k2 vss sg13_hv_nmos w=1u l=2u
-xmk3 k2 k2 vss vss sg13_hv_nmos w=1u l=2u ; four drops, under 1 nA at 2.0 V, tt
-xmkm gc pc vrect vrect sg13_hv_pmos w=25u l=1u ng=4 ; about 50 times the stack current, small gate keeps the stack node fast
-xrk gc vss vss rhigh w=0.5u l=400u b=2 ; 3.4 Mohm, 2 us with the shunt gate
-xckf gc vrect cap_cmim w=8u l=8u ; 0.1 pF, under 0.3 V on the gate at a 0.3 V/us start-up ramp
-xmsc vrect gc vss vss sg13_hv_nmos w=200u l=0.5u ng=20 ; 2 mA at 2.42 V, tt
+* Extra tail while the start level holds and for a few microseconds after it,
+* so the amplifier can take the charge that the VRECT ramp puts through xc_ff.
+xr_boost start bst vss rhigh w=0.5u l=400u b=15 ; 19 Mohm
+xc_boost bst vss cap_cmim w=8u l=8u ; 0.1 pF
+xm_boost s bst vss vss sg13_hv_nmos w=0.3u l=10u ; 0.5 uA with its gate at 1.15 V
 
-Cwire_gf gf vss 5f
-Cwire_gc gc vss 5f
-Cwire_sense sense vss 3f
-Cwire_tail tail vss 3f
-Cwire_pr pr vss 2f
-Cwire_nb nb vss 2f
-Cwire_nobias nobias vss 2f
-Cwire_rep rep vss 2f
-Cwire_dm dm vss 2f
+* threshold-difference pair
+xm_thick pd sel s vss sg13_hv_nmos w=2u l=2u
+xm_thin dt t_low s vss sg13_lv_nmos w=2u l=2u
+xm_shield pd2 taps dt vss sg13_hv_nmos w=4u l=0.5u ; keeps the thin drain near 0.65 of VRECT less a threshold
+
+* mirrors onto the shunt gate, which swings from rail to rail
+xm_load pd pd vrect vrect sg13_hv_pmos w=1u l=2u
+xm_out g pd vrect vrect sg13_hv_pmos w=1u l=2u
+xm_load2 pd2 pd2 vrect vrect sg13_hv_pmos w=1u l=2u
+xm_out2 nd pd2 vrect vrect sg13_hv_pmos w=1u l=2u
+xm_sink_d nd nd vss vss sg13_hv_nmos w=1u l=2u
+xm_sink g nd vss vss sg13_hv_nmos w=1u l=2u
+
+* shunt and its feed-forward
+xc_ff g vrect cap_cmim w=32u l=32u ; 1.5 pF
+xm_shunt vrect g vss vss sg13_hv_nmos w=200u l=0.5u ng=20
+
+Cwire_g g vss 5f
+Cwire_sel sel vss 2f
+Cwire_s s vss 2f
+Cwire_pd pd vss 2f
+Cwire_dt dt vss 2f
+Cwire_pd2 pd2 vss 2f
+Cwire_nd nd vss 2f
+Cwire_start start vss 2f
+Cwire_start_n start_n vss 2f
+Cwire_par_n par_n vss 2f
 .ends clamp

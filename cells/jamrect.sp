@@ -6,16 +6,13 @@
 xcore rfin vrect vss parallel_h series_h rect_core
 xreservoir vrect half_a half_b vss hold_a_h hold_b_h ibias abort_h reservoir
 xguard vrect half_a half_b vss guard_en_h abort_h ready_h guard
-xclamp vrect vss vref ibias_clamp parallel_h clamp
+xclamp vrect vss parallel_h nobias_h clamp
 
 * bias split, one 100 nA copy of IBIAS into each block
 xmb_in ibias ibias vss vss sg13_hv_nmos w=1u l=4u ; IBIAS diode, thick oxide like every copy
 xmb_ldo bias_ldo ibias vss vss sg13_hv_nmos w=1u l=4u ; repeated unit, drain reaches VRECT
-xmb_clamp bias_clamp ibias vss vss sg13_hv_nmos w=1u l=4u
 xmp_ldo_d bias_ldo bias_ldo vrect vrect sg13_hv_pmos w=1u l=4u ; thick oxide, VRECT reaches 2.5 V
 xmp_ldo ibias_ldo bias_ldo vrect vrect sg13_hv_pmos w=1u l=4u
-xmp_clamp_d bias_clamp bias_clamp vrect vrect sg13_hv_pmos w=1u l=4u
-xmp_clamp ibias_clamp bias_clamp vrect vrect sg13_hv_pmos w=1u l=4u
 
 * regulator and logic supply
 xldo vrect vout vss vref ibias_ldo ldo_off_h trim0 trim1 ldo
