@@ -5,15 +5,15 @@
 xr_low t_low vss vss rhigh w=0.5u l=400u b=30 ; 31 units, thin gate at 0.31 of VRECT
 xr_mid tap4 t_low vss rhigh w=0.5u l=392.4u b=28 ; 28.45 units
 xr_step tap2 tap4 vss rhigh w=0.5u l=324u b=0 ; 0.81 units, the 4-stage step
-xr_start taps tap2 vss rhigh w=0.5u l=416u b=2 ; 3.12 units
-xr_top vrect taps vss rhigh w=0.5u l=406.9u b=35 ; 36.62 units
+xr_start taps tap2 vss rhigh w=0.5u l=444u b=3 ; 4.44 units
+xr_top vrect taps vss rhigh w=0.5u l=403.4u b=34 ; 35.30 units
 
 * The rhigh's own capacitance to the substrate is about 38 fF a unit. Each tap gets
 * a capacitor to VRECT in the ratio of the resistors, so the taps follow VRECT on a fast edge.
-xc_low t_low vrect cap_cmim w=19.42u l=19.42u ; 0.51 pF
-xc_tap4 tap4 vrect cap_cmim w=24.44u l=24.44u ; 0.81 pF
-xc_tap2 tap2 vrect cap_cmim w=10.10u l=10.10u ; 0.17 pF
-xc_taps taps vrect cap_cmim w=31.23u l=31.23u ; 1.43 pF
+xc_low t_low vrect cap_cmim w=19.41u l=19.41u ; 0.51 pF
+xc_tap4 tap4 vrect cap_cmim w=24.79u l=24.79u ; 0.81 pF
+xc_tap2 tap2 vrect cap_cmim w=10.43u l=10.43u ; 0.17 pF
+xc_taps taps vrect cap_cmim w=32.27u l=32.27u ; 1.43 pF
 
 * start gate, at VRECT while nobias_h is high, falling through the rhigh once it is low
 xm_nb_p nb_n nobias_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
@@ -37,7 +37,8 @@ xm_tail s nr vss vss sg13_hv_nmos w=1u l=4u
 xm_bg bg nb_n vrect vrect sg13_hv_pmos w=1u l=0.5u
 xr_bg bg vss vss rhigh w=0.5u l=400u b=19 ; 24 Mohm
 xc_bg bg vss cap_cmim w=12u l=12u ; 0.2 pF, about 5 us with the rhigh
-xm_boost s bg vss vss sg13_hv_nmos w=0.6u l=10u ; 1 uA with its gate at 1.15 V
+xm_boost s bg bs vss sg13_hv_nmos w=2u l=2u
+xr_boost bs vss vss rhigh w=0.5u l=520u b=0 ; 1.5 Mohm, 0.35 uA at 1.15 V and 0.15 uA at 0.8 V, so the start loop keeps its margin
 
 * threshold-difference pair
 xm_thick_start pd taps s_start vss sg13_hv_nmos w=2u l=2u
@@ -51,6 +52,12 @@ xm_on_start s_start stg s vss sg13_hv_nmos w=1u l=0.5u
 xm_on2 s2 parallel_h s vss sg13_hv_nmos w=1u l=0.5u
 xm_on4 s4 par_n s vss sg13_hv_nmos w=1u l=0.5u
 xm_shield pd2 taps dt vss sg13_hv_nmos w=4u l=0.5u ; keeps the thin drain near 0.65 of VRECT less a threshold
+
+* While the boost is on, half the thin current also comes straight from the shunt
+* gate. Below about 1 V the mirror path has no headroom, and a slow start-up ramp
+* would otherwise stall where xc_ff has lifted the gate.
+xm_direct g bg gd vss sg13_hv_nmos w=1u l=0.5u
+xm_shield_g gd taps dt vss sg13_hv_nmos w=4u l=0.5u
 
 * mirrors onto the shunt gate, which swings from rail to rail
 xm_load pd pd vrect vrect sg13_hv_pmos w=4u l=1u
@@ -74,4 +81,6 @@ Cwire_par_n par_n vss 2f
 Cwire_nb_n nb_n vss 2f
 Cwire_stg stg vss 2f
 Cwire_bg bg vss 2f
+Cwire_gd gd vss 2f
+Cwire_bs bs vss 1f
 .ends clamp

@@ -1,16 +1,16 @@
 * thin-oxide terminal pairs of the clamp deck, written by scripts/thin_oxide_pairs.py
 .save v(abort) v(decision) v(guard_on) v(hold_a) v(hold_b) v(ldo_off) v(parallel) v(ready)
-+ v(reset_n) v(strobe) v(vlogic) v(vout) v(vrect) v(vref) v(xdut.ibias_clamp) v(xdut.join_a)
-+ v(xdut.join_b) v(xdut.xclamp.nb) v(xdut.xcore.a_out) v(xdut.xcore.b_in) v(xdut.xcore.xa_mid) v(xdut.xcore.xa_pump1) v(xdut.xcore.xa_pump2) v(xdut.xcore.xb_mid)
-+ v(xdut.xcore.xb_pump1) v(xdut.xcore.xb_pump2) v(xdut.xdown_abort.inb) v(xdut.xdown_decision.inb) v(xdut.xdown_ready.inb) v(xdut.xldo.fb) v(xdut.xldo.st) v(xdut.xldo.sx)
-+ v(xdut.xldo.sy) v(xdut.xldo.ta) v(xdut.xldo.tb) v(xdut.xldo.tc) v(xdut.xldo.td) v(xdut.xldo.tn0) v(xdut.xldo.tn1) v(xdut.xldo.xc)
-+ v(xdut.xldo.xota.da) v(xdut.xldo.xota.tail) v(xdut.xsupervisor.det) v(xdut.xsupervisor.hy) v(xdut.xsupervisor.m) v(xdut.xsupervisor.swell) v(xdut.xsupervisor.swg) v(xdut.xsupervisor.t1)
-+ v(xdut.xup_guard.inb) v(xdut.xup_join_a.inb) v(xdut.xup_join_b.inb) v(xdut.xup_ldo_off.inb) v(xdut.xup_parallel.inb) v(xdut.xup_reset.inb) v(xdut.xup_strobe.inb)
++ v(reset_n) v(strobe) v(vlogic) v(vout) v(vrect) v(vref) v(xdut.join_a) v(xdut.join_b)
++ v(xdut.xclamp.dt) v(xdut.xclamp.s) v(xdut.xclamp.t_low) v(xdut.xcore.a_out) v(xdut.xcore.b_in) v(xdut.xcore.xa_mid) v(xdut.xcore.xa_pump1) v(xdut.xcore.xa_pump2)
++ v(xdut.xcore.xb_mid) v(xdut.xcore.xb_pump1) v(xdut.xcore.xb_pump2) v(xdut.xdown_abort.inb) v(xdut.xdown_decision.inb) v(xdut.xdown_ready.inb) v(xdut.xldo.fb) v(xdut.xldo.st)
++ v(xdut.xldo.sx) v(xdut.xldo.sy) v(xdut.xldo.ta) v(xdut.xldo.tb) v(xdut.xldo.tc) v(xdut.xldo.td) v(xdut.xldo.tn0) v(xdut.xldo.tn1)
++ v(xdut.xldo.xc) v(xdut.xldo.xota.da) v(xdut.xldo.xota.tail) v(xdut.xsupervisor.det) v(xdut.xsupervisor.hy) v(xdut.xsupervisor.m) v(xdut.xsupervisor.swell) v(xdut.xsupervisor.swg)
++ v(xdut.xsupervisor.t1) v(xdut.xup_guard.inb) v(xdut.xup_join_a.inb) v(xdut.xup_join_b.inb) v(xdut.xup_ldo_off.inb) v(xdut.xup_parallel.inb) v(xdut.xup_reset.inb) v(xdut.xup_strobe.inb)
 .control
 * xdut.xcore
 set thin_pairs = ( v(xdut.xcore.xa_mid)-v(xdut.xcore.xa_pump2) v(xdut.xcore.xb_mid)-v(xdut.xcore.xb_pump1) v(xdut.xcore.xb_mid)-v(xdut.xcore.xb_pump2) v(xdut.xcore.xa_pump1) v(xdut.xcore.xa_mid)-v(xdut.xcore.xa_pump1) v(xdut.xcore.a_out)-v(xdut.xcore.xa_pump2) v(vrect)-v(xdut.xcore.xb_pump2) v(xdut.xcore.b_in)-v(xdut.xcore.xb_pump1) )
 * xdut.xclamp
-set thin_pairs = ( $thin_pairs v(xdut.ibias_clamp)-v(xdut.xclamp.nb) v(xdut.ibias_clamp) v(xdut.xclamp.nb) )
+set thin_pairs = ( $thin_pairs v(xdut.xclamp.dt)-v(xdut.xclamp.t_low) v(xdut.xclamp.dt)-v(xdut.xclamp.s) v(xdut.xclamp.dt) v(xdut.xclamp.s)-v(xdut.xclamp.t_low) v(xdut.xclamp.t_low) v(xdut.xclamp.s) )
 * xdut.xldo.xota
 set thin_pairs = ( $thin_pairs v(xdut.xldo.fb)-v(xdut.xldo.xota.da) v(xdut.xldo.xota.da)-v(xdut.xldo.xota.tail) v(xdut.xldo.fb)-v(xdut.xldo.xota.tail) v(vref)-v(xdut.xldo.xc) v(xdut.xldo.xc)-v(xdut.xldo.xota.tail) v(vref)-v(xdut.xldo.xota.tail) v(xdut.xldo.xota.da) v(xdut.xldo.xc)-v(xdut.xldo.xota.da) v(xdut.xldo.xc) )
 * xdut.xldo
