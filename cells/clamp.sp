@@ -39,7 +39,7 @@ xm_tail s nr vss vss sg13_hv_nmos w=1u l=4u
 * 13 nA tail alone would take that charge off at about 50 mV/us.
 xm_bg bg nb_n vrect vrect sg13_hv_pmos w=1u l=0.5u
 xr_bg bg vss vss rhigh w=0.5u l=400u b=19 ; 24 Mohm
-xc_bg bg vss cap_cmim w=12u l=12u ; 0.22 pF, about 5 us with the rhigh
+xc_bg bg vrect cap_cmim w=12u l=12u ; 0.22 pF, about 5 us with the rhigh, and lifts bg with a start-up ramp below the threshold of xm_bg
 xm_boost s bg bs vss sg13_hv_nmos w=2u l=2u
 xr_boost bs vss vss rhigh w=0.5u l=520u b=0 ; 1.5 Mohm, 0.35 uA at 1.15 V and 0.15 uA at 0.8 V; more at 1.15 V costs the start level its phase margin
 
