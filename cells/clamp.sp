@@ -1,74 +1,97 @@
 * jamrect shunt clamp
-.subckt clamp vrect vss vref ibias parallel_h
+.subckt clamp vrect vss parallel_h nobias_h
 
-* sense divider, taps at 0.25 and 0.3 of VRECT
-xrtop vrect t30 vss rhigh w=0.5u l=400u b=41 ; 42 units of 1.14 Mohm, 29 nA at 2.0 V in all
-xrmid t30 t25 vss rhigh w=0.5u l=400u b=2 ; 3 units
-xrbot t25 vss vss rhigh w=0.5u l=400u b=14 ; 15 units
+* sense divider, 100 units of 1.18 Mohm
+xr_low t_low vss vss rhigh w=0.5u l=400u b=30 ; 31 units, thin gate at 0.31 of VRECT
+xr_mid tap4 t_low vss rhigh w=0.5u l=392.4u b=28 ; 28.45 units, 4-stage tap at 0.594
+xr_step tap2 tap4 vss rhigh w=0.5u l=324u b=0 ; 0.81 units, 50 mV between the 2- and 4-stage levels
+xr_start taps tap2 vss rhigh w=0.5u l=444u b=3 ; 4.44 units, start tap at 0.647
+xr_top vrect taps vss rhigh w=0.5u l=403.4u b=34 ; 35.30 units
 
-* Each tap gets the same ratio from a capacitor to VRECT as from the
-* resistors, against the rhigh's own 0.34 pF and 0.86 pF at the taps.
-* Without them the sense node settles in about 10 us after a step.
-xc25 t25 vrect cap_cmim w=9u l=9u ; 0.12 pF
-xc30 t30 vrect cap_cmim w=15.6u l=15.6u ; 0.37 pF
+* The rhigh's own capacitance to the substrate, about 40 fF a unit, holds the
+* taps back for tens of microseconds. Each tap therefore has a capacitor to VRECT
+* that sets the same ratio with that capacitance and the gates on the tap,
+* sized in a transient of the cell 300 ns after a 10 ns step of VRECT.
+xc_low t_low vrect cap_cmim w=19.41u l=19.41u ; 0.57 pF
+xc_tap4 tap4 vrect cap_cmim w=24.79u l=24.79u ; 0.92 pF
+xc_tap2 tap2 vrect cap_cmim w=10.43u l=10.43u ; 0.16 pF
+xc_taps taps vrect cap_cmim w=32.27u l=32.27u ; 1.56 pF
 
-* threshold select, 2.4 V in series and 2.0 V in parallel
-xmip parb parallel_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-xmin parb parallel_h vss vss sg13_hv_nmos w=0.5u l=0.5u
-xms25 t25 parb sense vss sg13_hv_nmos w=0.5u l=0.5u
-xms30 t30 parallel_h sense vss sg13_hv_nmos w=0.5u l=0.5u
+* start gate, at VRECT while nobias_h is high
+xm_nb_p nb_n nobias_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xm_nb_n nb_n nobias_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xm_stg stg nb_n vrect vrect sg13_hv_pmos w=1u l=0.5u
+xr_stg stg vss vss rhigh w=0.5u l=400u b=9 ; 12 Mohm, with its own capacitance the move starts about 1 us after nobias_h falls
+xc_stg stg vss cap_cmim w=8u l=8u ; 0.1 pF
 
-* bias from IBIAS, which flows into the pin
-xmb nb nb vss vss sg13_hv_nmos w=1u l=2u ; 100 nA reference
-xmbc ibias ibias nb vss sg13_lv_nmos w=2u l=1u ; lifts the pin to about 0.9 V to drive the replica cascode
-xmbr pr nb vss vss sg13_hv_nmos w=0.5u l=10u ; 10 nA floor
-xmbd gc ibias vss vss sg13_hv_nmos w=4u l=0.5u ; driven from the pin, tens of uA, holds the coarse gate down while IBIAS is present
+* configuration select
+xm_par_p par_n parallel_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
+xm_par_n par_n parallel_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* tail from the floor plus a replica of the fine shunt
-xmrep rep gf vss vss sg13_hv_nmos w=2u l=0.5u ; 1/100 of the shunt, slew and integrator speed scale with the shunt current
-xmrc pr ibias rep vss sg13_hv_nmos w=10u l=0.5u ; off without IBIAS, so the replica can't latch the shunt on
-xmpr pr pr vrect vrect sg13_hv_pmos w=4u l=1u ; 20 uA at 2 mA of shunt current
-xmpt tail pr vrect vrect sg13_hv_pmos w=8u l=1u ; twice the reference
+* tail reference
+xr_ref vrect nr vss rhigh w=0.5u l=400u b=59 ; 71 Mohm, 13 nA at 1.45 V, tt, and alive from 0.6 V
+xm_ref_d nr nr vss vss sg13_hv_nmos w=1u l=4u
+xc_ref nr vrect cap_cmim w=26u l=26u ; 1 pF, charges the diode on a start-up edge, which the 71 Mohm takes tens of microseconds to do
+xm_tail s nr vss vss sg13_hv_nmos w=1u l=4u
 
-* gain stage, integrating onto the fine gate
-xmps dm sense tail vrect sg13_hv_pmos w=4u l=1u ; gm/ID 25 at the 10 nA floor
-xmpv gf vref tail vrect sg13_hv_pmos w=4u l=1u ; matched to xmps
-xmnd dm dm vss vss sg13_hv_nmos w=4u l=1u ; wide, so the mirror adds no offset at 10 uA a side
-xmno gf dm vss vss sg13_hv_nmos w=4u l=1u
-xmk gf gf vss vss sg13_hv_nmos w=0.5u l=50u ; leaker, 0.4 nA at the 10 uA point
+* Extra tail while the start level holds and for a few microseconds after it.
+* The move to the operating level lifts the shunt gate through xc_ff, and the
+* 13 nA tail alone would take that charge off at about 50 mV/us.
+xm_bg bg nb_n vrect vrect sg13_hv_pmos w=1u l=0.5u
+xr_bg bg vss vss rhigh w=0.5u l=400u b=19 ; 24 Mohm
+xc_bg bg vrect cap_cmim w=12u l=12u ; 0.22 pF, about 5 us with the rhigh, and lifts bg with a start-up ramp below the threshold of xm_bg
+xm_boost s bg bs vss sg13_hv_nmos w=2u l=2u
+xr_boost bs vss vss rhigh w=0.5u l=520u b=0 ; 1.5 Mohm, 0.35 uA at 1.15 V and 0.15 uA at 0.8 V; more at 1.15 V costs the start level its phase margin
 
-* Without IBIAS nobias is high and shorts the fine gate, because a ramp through
-* xcf would otherwise turn the shunt on and stall the start-up, and with VREF
-* absent the gain stage would leave the shunt drawing from a charged buffer.
-xcnb nobias vrect cap_cmim w=12u l=12u ; 0.2 pF, 60 nA at 0.3 V/us
-xmnn nobias ibias vss vss sg13_hv_nmos w=2u l=0.5u ; driven from the pin, holds it low against fast ramps while biased
-xmnw nobias vss vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at 2.4 V, holds the fine gate low whenever IBIAS is absent, ramp or not
-xmsw gf nobias vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the xcf current from VRECT of 0.6 V up
+* threshold-difference pair, one thick device for each level
+* The level is where the thick current equals the thin one, about 0.42 V of tap
+* difference, which tracks over corners far better than either threshold.
+xm_thick_start pd taps s_start vss sg13_hv_nmos w=2u l=2u
+xm_thick2 pd tap2 s2 vss sg13_hv_nmos w=2u l=2u
+xm_thick4 pd tap4 s4 vss sg13_hv_nmos w=2u l=2u
+xm_thin dt t_low s vss sg13_lv_nmos w=2u l=2u ; thin oxide, every terminal under 0.65 of VRECT
 
-* Above the zero of the gain stage (G/xcf, a few kHz to 2 MHz) the gate
-* follows VRECT through xcf, so the shunt acts as a diode and the loop has
-* its one pole on VRECT. Crossover is 0.5 to 300 MHz over 10 uA to 1 mA and
-* 5 to 65 pF, and stays below the shunt's own transit frequency.
-xcf gf vrect cap_cmim w=32u l=32u ; 1.5 pF, about four times the shunt's gate capacitance
-xmsf vrect gf vss vss sg13_hv_nmos w=200u l=0.5u ng=20 ; 2 mA at Vgs 0.87 V, tt
+* level switches
+* The start device works beside the 2-stage one, so the thick side never goes
+* dark. Its switch opens as stg falls, which slides the level up in about 1 us.
+xm_on_start s_start stg s vss sg13_hv_nmos w=1u l=0.5u
+xm_on2 s2 parallel_h s vss sg13_hv_nmos w=1u l=0.5u
+xm_on4 s4 par_n s vss sg13_hv_nmos w=1u l=0.5u
 
-* coarse clamp, stack reference mirrored onto its own shunt and gate resistor
-xmkp pc pc vrect vrect sg13_hv_pmos w=1u l=2u
-xmk1 pc pc k1 vss sg13_hv_nmos w=1u l=2u
-xmk2 k1 k1 k2 vss sg13_hv_nmos w=1u l=2u
-xmk3 k2 k2 vss vss sg13_hv_nmos w=1u l=2u ; four drops, under 1 nA at 2.0 V, tt
-xmkm gc pc vrect vrect sg13_hv_pmos w=25u l=1u ng=4 ; about 50 times the stack current, small gate keeps the stack node fast
-xrk gc vss vss rhigh w=0.5u l=400u b=2 ; 3.4 Mohm, 2 us with the shunt gate
-xckf gc vrect cap_cmim w=8u l=8u ; 0.1 pF, under 0.3 V on the gate at a 0.3 V/us start-up ramp
-xmsc vrect gc vss vss sg13_hv_nmos w=200u l=0.5u ng=20 ; 2 mA at 2.42 V, tt
+* thin drain held near 0.65 of VRECT less a threshold
+xm_shield pd2 taps dt vss sg13_hv_nmos w=4u l=0.5u
 
-Cwire_gf gf vss 5f
-Cwire_gc gc vss 5f
-Cwire_sense sense vss 3f
-Cwire_tail tail vss 3f
-Cwire_pr pr vss 2f
-Cwire_nb nb vss 2f
-Cwire_nobias nobias vss 2f
-Cwire_rep rep vss 2f
-Cwire_dm dm vss 2f
+* While the boost is on, half the thin current also comes straight from the shunt
+* gate. Below about 1 V the mirror path has no headroom, and a slow start-up ramp
+* would otherwise stall where xc_ff has lifted the gate.
+xm_direct g bg gd vss sg13_hv_nmos w=1u l=0.5u
+xm_shield_g gd taps dt vss sg13_hv_nmos w=4u l=0.5u
+
+* mirrors onto the shunt gate, rail to rail
+xm_load pd pd vrect vrect sg13_hv_pmos w=4u l=1u ; wide, the mirrors need headroom at the start level at ss_cold
+xm_out g pd vrect vrect sg13_hv_pmos w=4u l=1u
+xm_load2 pd2 pd2 vrect vrect sg13_hv_pmos w=4u l=1u
+xm_out2 nd pd2 vrect vrect sg13_hv_pmos w=4u l=1u
+xm_sink_d nd nd vss vss sg13_hv_nmos w=1u l=2u
+xm_sink g nd vss vss sg13_hv_nmos w=1u l=2u
+
+* shunt and its feed-forward
+* xc_ff sets the gate at about 0.62 of VRECT on a start-up edge, so the shunt takes
+* 0.5 mA near 1.2 V within tens of nanoseconds. More capacitance stalls a slow start-up.
+xc_ff g vrect cap_cmim w=13u l=13u ; 0.25 pF
+xm_shunt vrect g vss vss sg13_hv_nmos w=200u l=0.5u ng=20 ; 0.5 mA at a gate of 0.76 V, tt
+
+* wire load estimates
+Cwire_g g vss 5f
+Cwire_s s vss 2f
+Cwire_pd pd vss 2f
+Cwire_dt dt vss 2f
+Cwire_pd2 pd2 vss 2f
+Cwire_nd nd vss 2f
+Cwire_par_n par_n vss 2f
+Cwire_nb_n nb_n vss 2f
+Cwire_stg stg vss 2f
+Cwire_bg bg vss 2f
+Cwire_gd gd vss 2f
+Cwire_bs bs vss 1f
 .ends clamp
