@@ -15,15 +15,13 @@ cload vout 0 {cload}
 
 xldo vrect vout 0 vref ibias 0 0 0 ldo
 
-* Seed the operating point near regulation with the limiter disarmed, so that
-* it never falls back to a transient operating point that has not settled.
-* The limiter's timer and comparator need more than the default 100 Newton
-* iterations, and gmin stepping then settles on a false point. A 10 Gohm shunt on
-* every node lets the point at 10 uA and VRECT 2.4 V converge at tt and ss_cold.
+* Seed the operating point near regulation, so that it never falls back to a
+* transient operating point that has not settled. Gmin stepping settles on a
+* false point with the default 100 Newton iterations. A 10 Gohm shunt on every
+* node lets the point at 10 uA and VRECT 2.4 V converge at tt and ss_cold.
 .options itl1=1000 rshunt=1e10
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.7}
-+ v(xldo.tmr)={vrect} v(xldo.arm)=0 v(xldo.lim)={vrect} v(xldo.sun)={vrect} v(xldo.lr)={vrect-0.6} v(xldo.ls)=0.1
-+ v(xldo.lt)=0 v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
++ v(xldo.sun)={vrect} v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
 
 * The loop is left closed. The return ratio is read across the amplifier's
 * inputs, fb / (vref - fb), which matches a broken loop while the pair is

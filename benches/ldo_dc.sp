@@ -19,14 +19,12 @@ xldo vrect vout 0 vref ibias 0 0 0 ldo
 .option rshunt=1e10
 
 * Each point is the end of a DC sweep of VRECT from 1.3 V, the least supply
-* at which the regulator works, seeded near regulation with the limiter
-* disarmed. A sweep from 0 V crosses the start-up detector's switching point,
+* at which the regulator works, seeded near regulation. A sweep from 0 V crosses the start-up detector's switching point,
 * where one mismatch sample failed to converge, and a plain operating point
 * at high VRECT often falls back to an unsettled transient.
 .options itl1=1000 itl2=1000
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.25 v(xldo.pwell)=1.3 v(xldo.gate)=0.7
-+ v(xldo.tmr)=1.3 v(xldo.arm)=0 v(xldo.lim)=1.3 v(xldo.sun)=1.3 v(xldo.lr)=0.7 v(xldo.ls)=0.1
-+ v(xldo.lt)=0 v(xldo.pb)=0.55 v(xldo.pd)=0.55 v(xldo.vcg)=0.88 v(xldo.sn)=0.45
++ v(xldo.sun)=1.3 v(xldo.pb)=0.55 v(xldo.pd)=0.55 v(xldo.vcg)=0.88 v(xldo.sn)=0.45
 
 .control
 save v(vout) i(vrect)

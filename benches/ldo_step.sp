@@ -1,11 +1,12 @@
 * jamrect LDO large-signal steps
 .include cells/ldo.sp
 
-.param cload=20p vrect=1.8 kick=0
+.param cload=20p vrect=1.5 kick=0
 
-* supply with the falls of a frame: a losing trial at 10 us, a join at 20 us
-vrect_src vrect_src 0 pwl(0 {vrect} 10u {vrect} 10.4u {vrect-0.1} 12.4u {vrect-0.1} 12.8u {vrect}
-+ 20u {vrect} 20.5u {vrect-0.3} 22u {vrect-0.1} 24u {vrect})
+* supply at the 4-stage level with the frame's steps: 0.1 V down and back up
+* within 0.1 us each, then 0.1 V up and back down
+vrect_src vrect_src 0 pwl(0 {vrect} 10u {vrect} 10.1u {vrect-0.1} 14u {vrect-0.1} 14.1u {vrect}
++ 20u {vrect} 20.1u {vrect+0.1} 24u {vrect+0.1} 24.1u {vrect})
 rvrect vrect_src vrect 100
 cvrect vrect 0 5p
 
@@ -25,12 +26,10 @@ xldo vrect vout 0 vref ibias 0 0 0 ldo
 * first 20 ns, so that the loop's own nodes start where they regulate.
 ikick 0 vout pwl(0 0 1n {cload*kick/19n} 20n {cload*kick/19n} 21n 0)
 
-* The limiter's timer and comparator need more than the default 100 Newton
-* iterations, and gmin stepping then settles on a false point.
+* Gmin stepping settles on a false point with the default 100 Newton iterations.
 .options itl1=1000
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.5}
-+ v(xldo.tmr)={vrect} v(xldo.arm)=0 v(xldo.lim)={vrect} v(xldo.sun)={vrect} v(xldo.lr)={vrect-0.6} v(xldo.ls)=0.1
-+ v(xldo.lt)=0 v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
++ v(xldo.sun)={vrect} v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
 .save v(vout) v(vrect)
 
 .control

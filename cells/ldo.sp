@@ -98,7 +98,17 @@ xmoff gate run pwell pwell sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at the
 * start-up pull-down until IBIAS is present
 xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulation, on only while VOUT is well below VRECT
 xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the detector
-xmdet sd ibias vss vss sg13_hv_nmos w=2u l=2u ng=2 ; IBIAS copy, three times the pull-up at 2.5 V
+xmdet sd ibias vss vss sg13_hv_nmos w=8u l=2u ng=8 ; IBIAS copy, 400 nA, so su falls soon after the pin settles
+
+* Release the pass device as soon as VREF arrives, because the IBIAS pin
+* takes about 1 us to settle and VRECT may leave its start level before.
+xmvc su vout sv2 vss sg13_hv_nmos w=1u l=0.5u ; shields the thin-oxide device
+xmvr sv2 vref vss vss sg13_lv_nmos w=2u l=0.5u ; about 1 uA at VREF 0.6 V, tt
+
+* Preset pb while starting, so that pb and the cascode bias vcg are near
+* their levels when IBIAS arrives. From IBIAS alone they took 2 us more.
+xmpbs pb su vss vss sg13_hv_nmos w=0.5u l=8u
+
 xmsx su off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 xcsu su vrect cap_cmim w=14u l=14u ; 0.3 pF, lifts su with a fast VRECT ramp while xmpu is still weak
 xmsip sun su vrect vrect sg13_hv_pmos w=0.5u l=2u
@@ -106,51 +116,39 @@ xmsin sun su vss vss sg13_hv_nmos w=0.5u l=2u
 
 xmsu gate su vss vss sg13_hv_nmos w=4u l=0.5u ; turns the pass device fully on, against the gate's coupling to a 8 V/us VRECT ramp
 
-* Hold xc at vss while starting, because VOUT would otherwise lift it through
-* xcc, and with xc high the gate stage has no pull-down when the limiter
-* releases. VOUT therefore still charges xcc while it starts.
-xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 200 uA that a fast VOUT edge pushes through xcc, with su near 0.8 V
+* Hold xc at vss while starting, so that a fast VOUT edge cannot lift it
+* through xcc and the gate stage has its pull-down when IBIAS arrives.
+xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 170 uA that a 17 V/us edge pushes through xcc
 
-* speed-up capacitor, so that fb follows a fast VOUT edge for the limiter
-xcfb vout fb cap_cmim w=10u l=10u ; 0.15 pF, about the OTA input and the mux on fb
+* Class-AB boost of the gate stage. Two small pairs compare fb with VREF, each
+* with one side wider, so that each leaves a dead zone on fb: 5 mV above VREF
+* for the pull-up and 16 mV below it for the pull-down. Beyond it only the
+* excess of the narrow side's current over a copy of the wide side's reaches a
+* mirror of gain 70, so the boost carries nothing in regulation and microamps
+* once VOUT is some tens of millivolts from its target. The mirrors are thick
+* oxide, because thin-oxide ones leaked enough at ff_hot to hold VOUT at 1.05 V.
 
-* start-up limiter, armed from power-up until a few us after IBIAS arrives and
-* again while off_h is high
-xmtr tmr su vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmto tmr off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmtc tmr pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA copy of pb
-xct tmr vss cap_cmim w=13u l=13u ; 0.25 pF, trips the inverter about 3 us after IBIAS arrives
-xmap arm tmr vrect vrect sg13_hv_pmos w=0.5u l=4u
-xman arm tmr vss vss sg13_hv_nmos w=1u l=0.5u
+* pull-up boost, VOUT high
+xmut ut pb vrect vrect sg13_hv_pmos w=4u l=4u ; 200 nA, so that the excess charges ub fast
+xmua ua fb ut ut sg13_lv_pmos w=1.15u l=1u
+xmub ub vref ut ut sg13_lv_pmos w=1u l=1u
+xmuad ua ua vss vss sg13_lv_nmos w=4u l=2u
+xmuac ub ua vss vss sg13_lv_nmos w=4u l=2u
+xmud ub ub vss vss sg13_hv_nmos w=0.5u l=4u
+xmuo pd ub vss vss sg13_hv_nmos w=4u l=0.45u ; 70 times xmud, small so that ub rises fast, and xmgu copies the pull onto the gate
+xmus ub su vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmuf ub off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* The comparator trips 14 mV above VREF on fb (about 1.23 V on VOUT) because
-* the VREF side is 1.5 times as wide. Its tail is biased from VREF, not IBIAS,
-* because the IBIAS pin needs about 0.5 us to settle after the system starts,
-* and VREF arrives within nanoseconds. Without VREF the tail is off and a weak
-* pull-up holds lim high.
-xmlv lt vref vss vss sg13_hv_nmos w=10u l=1u ; about 1.5 uA at VREF 0.6 V, tt, drawn only while armed
-xmla ls arm lt vss sg13_hv_nmos w=4u l=0.5u
-xmlr lr vref ls vss sg13_hv_nmos w=9u l=0.5u ; 1.5 times xmlf
-xmlf lim fb ls vss sg13_hv_nmos w=6u l=0.5u
-xmlm lr lr vrect vrect sg13_hv_pmos w=1u l=1u
-xmlo lim lr vrect vrect sg13_hv_pmos w=1u l=1u
-xmlw lim vss vrect vrect sg13_hv_pmos w=0.5u l=40u ; 0.5 uA at 2.4 V, 80 nA at 1.3 V, under the tail
-xmlh1 lim arm vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-xmlh3 lim run vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-
-* A tripped limiter also releases the start-up pull-down, which it could not
-* outpull.
-xmnp limn lim vrect vrect sg13_hv_pmos w=0.5u l=0.5u
-xmnn limn lim vss vss sg13_hv_nmos w=0.5u l=0.5u
-xmls su limn vss vss sg13_hv_nmos w=1u l=0.5u
-
-* The pull-up sits in the pass well and has a series switch that is held at
-* the well while off, so that a pass gate held at a charged VOUT above VRECT
-* cannot leak back into VRECT through the pull-up.
-xmlp lp lim vrect pwell sg13_hv_pmos w=10u l=0.5u ; about 200 uA, slews the gate and its 2 pF at over 20 V/us
-xmlq gate offw lp pwell sg13_hv_pmos w=10u l=0.5u
-xmop offw run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
-xmon offw run vss vss sg13_hv_nmos w=0.5u l=0.5u
+* pull-down boost, VOUT low
+xmdt nt pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA
+xmda na fb nt nt sg13_lv_pmos w=1u l=1u
+xmdb nb vref nt nt sg13_lv_pmos w=1.6u l=1u
+xmdbd nb nb vss vss sg13_lv_nmos w=4u l=2u
+xmdbc na nb vss vss sg13_lv_nmos w=4u l=2u
+xmdd na na vss vss sg13_hv_nmos w=0.5u l=4u
+xmdo gate na vss vss sg13_hv_nmos w=4u l=0.45u ; 70 times xmdd
+xmds1 na su vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmds2 na off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 Cwire_gate gate vss 5f
 Cwire_xc xc vss 3f
@@ -159,16 +157,14 @@ Cwire_pd pd vss 2f
 Cwire_fb fb vss 3f
 Cwire_su su vss 2f
 Cwire_pwell pwell vss 5f
-Cwire_lim lim vss 3f
-Cwire_lp lp vss 3f
-Cwire_offw offw vss 2f
-Cwire_limn limn vss 2f
-Cwire_lr lr vss 2f
-Cwire_ls ls vss 2f
-Cwire_lt lt vss 2f
-Cwire_tmr tmr vss 2f
-Cwire_arm arm vss 2f
 Cwire_sun sun vss 2f
 Cwire_sn sn vss 2f
 Cwire_sv sv vss 2f
+Cwire_sv2 sv2 vss 2f
+Cwire_ut ut vss 2f
+Cwire_ua ua vss 2f
+Cwire_ub ub vss 2f
+Cwire_nt nt vss 2f
+Cwire_na na vss 2f
+Cwire_nb nb vss 2f
 .ends ldo
