@@ -61,8 +61,13 @@ xmsr rx sn vss vss sg13_hv_nmos w=1u l=2u
 xmsk xc sn vss vss sg13_hv_nmos w=1u l=2u
 
 * compensation
-xcm gate vout cap_cmim w=26u l=26u ; 1 pF, damps the 2.5 MHz ringing of the gate stage with 20 pF on VOUT
+xcm gate vout cap_cmim w=18u l=18u ; 0.5 pF, damps the 2.5 MHz ringing of the gate stage with 20 pF on VOUT
 xcc xc vout cap_cmim w=115u l=115u ; 20 pF, crossover near 10 kHz with the OTA's 1.5 uS and a divider of 0.5
+
+* Tie the gate to VRECT for fast edges, so that a VRECT step of 0.1 V in
+* 0.1 us leaves the pass device's drive nearly unchanged. Against xcm alone
+* the gate followed only half of such a step.
+xcf gate pwell cap_cmim w=45u l=45u ; 3 pF
 
 * feedback divider, 1 uA at 1.2 V
 xrtop vout tc vss rhigh w=0.5u l=194u ; 574 kohm
@@ -142,11 +147,11 @@ xmuf ub off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 * pull-down boost, VOUT low
 xmdt nt pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA
 xmda na fb nt nt sg13_lv_pmos w=1u l=1u
-xmdb nb vref nt nt sg13_lv_pmos w=1.6u l=1u
+xmdb nb vref nt nt sg13_lv_pmos w=2u l=1u
 xmdbd nb nb vss vss sg13_lv_nmos w=4u l=2u
 xmdbc na nb vss vss sg13_lv_nmos w=4u l=2u
 xmdd na na vss vss sg13_hv_nmos w=0.5u l=4u
-xmdo gate na vss vss sg13_hv_nmos w=4u l=0.45u ; 70 times xmdd
+xmdo gate na vss vss sg13_hv_nmos w=2u l=0.45u ; 35 times xmdd
 xmds1 na su vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmds2 na off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 
