@@ -7,6 +7,9 @@ jamrect brown-out and recovery
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
 .options method=trap reltol=1e-3 xtrtol=7
+* gmin of 1e-15: with the default, Newton's operating point failed every stepping method
+* once the LDO had its gate floor, and the transient started from 0 V (whole, tt)
+.options gmin=1e-15
 
 .param pav=-10
 .param pav_w={1e-3*pwr(10,pav/10)}
@@ -15,7 +18,8 @@ jamrect brown-out and recovery
 * RF absent long enough for VOUT to fall below 1.0 V, then back
 .param t_off=0.5u
 .param t_on=5u
-.param vrect_start=1.5
+* under the clamp's 4-stage level at every corner, as in the whole bench
+.param vrect_start=1.4
 
 * antenna and matching network, the carrier gated by a 10 ns envelope
 vrf_on rf_on 0 pwl(0 1 {t_off} 1 {t_off+10n} 0 {t_on} 0 {t_on+10n} 1)

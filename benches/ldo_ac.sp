@@ -19,9 +19,12 @@ xldo vrect vout 0 vref ibias 0 0 0 ldo
 * transient operating point that has not settled. Gmin stepping settles on a
 * false point with the default 100 Newton iterations. A 10 Gohm shunt on every
 * node lets the point at 10 uA and VRECT 2.4 V converge at tt and ss_cold.
-.options itl1=1000 rshunt=1e10
-.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.7}
+* gmin of 1e-15 and a 1 Tohm shunt: with the defaults the operating point at no load and 2.4 V failed every
+* stepping method once the gate floor was in, and settled on a false point with VOUT at 2 V
+.options itl1=1000 rshunt=1e12 gmin=1e-15
+.nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.5}
 + v(xldo.sun)={vrect} v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
++ v(xldo.ub)=0 v(xldo.na)=0 v(xldo.fl)=0
 
 * The loop is left closed. The return ratio is read across the amplifier's
 * inputs, fb / (vref - fb), which matches a broken loop while the pair is

@@ -30,6 +30,7 @@ ikick 0 vout pwl(0 0 1n {cload*kick/19n} 20n {cload*kick/19n} 21n 0)
 .options itl1=1000
 .nodeset v(vout)=1.2 v(xldo.fb)=0.6 v(xldo.su)=0 v(xldo.xc)=0.3 v(xldo.pwell)={vrect} v(xldo.gate)={vrect-0.5}
 + v(xldo.sun)={vrect} v(xldo.pb)={vrect-0.75} v(xldo.pd)={vrect-0.75} v(xldo.vcg)=0.9 v(xldo.sn)=0.42 v(xldo.sv)={vrect}
++ v(xldo.ub)=0 v(xldo.na)=0 v(xldo.fl)=0
 .save v(vout) v(vrect)
 
 .control

@@ -21,6 +21,10 @@ xdut rfin vout vrect 0 vref ibias 0 0 vlogic reset_n
 * charged buffer
 vbuffer vout 0 1.2
 
+* gmin of 1e-15: with the default the operating point failed every stepping method
+* once the LDO had its gate floor (leak, tt)
+.options gmin=1e-15
+
 .save i(vbuffer) v(vrect)
 
 .control

@@ -8,6 +8,9 @@ jamrect whole circuit with its controller
 
 * RF transient: trapezoidal, since gear at this tolerance damps the RF; XSPICE trtol cut undone
 .options method=trap reltol=1e-3 xtrtol=7
+* gmin of 1e-15: with the default, Newton's operating point failed every stepping method
+* once the LDO had its gate floor, and the transient started from 0 V (whole, tt)
+.options gmin=1e-15
 
 .param pav_w={1e-3*pwr(10,pav/10)}
 .param vpk={sqrt(8*50*pav_w)}
@@ -29,9 +32,12 @@ jamrect whole circuit with its controller
 .param t_stop={t_join+12.5u}
 .csparam t_stop={t_stop}
 
-* VRECT starts at the clamp's level of the starting configuration, where it settles
-* wherever the power is in surplus; elsewhere it falls from there
-.param vrect_guess={start_par ? 1.45 : 1.5}
+* VRECT starts 50 to 60 mV under the clamp's lowest level of the starting configuration
+* (1.408 V in 2 stages and 1.458 V in 4 at ss_cold, clamp_dc), so the clamp starts off,
+* and rises to its level wherever the power is in surplus. Started at the level, the .ic
+* held VRECT while the op drove the shunt gate up, and at time 0 the shunt pulled VRECT
+* down to 0.58 V (whole, tt, -10 dBm, 10 uA).
+.param vrect_guess={start_par ? 1.35 : 1.4}
 
 * antenna and matching network
 vant src 0 dc 0 sin(0 {vpk} 868meg)

@@ -16,8 +16,8 @@ xwell_pass pwell pwell vss isolbox w=50u l=30u ; n-well around the 40 pass finge
 
 * gate stage bias
 xmrb pb ibias vss vss sg13_hv_nmos w=1u l=2u ; IBIAS / 2
-xmpb pb pb vrect vrect sg13_hv_pmos w=1u l=4u
-xmps vcg pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA into the cascode stack
+xmpb pb pb vrect vrect sg13_hv_pmos w=0.5u l=2u ; short mirrors on pb, 5 um2 of gate in all against 52 um2, so that pb follows IBIAS sooner
+xmps vcg pb vrect vrect sg13_hv_pmos w=0.5u l=2u ; 50 nA into the cascode stack
 xmcd vcg vcg st vss sg13_hv_nmos w=1u l=1u ; same density as xmcg, so xc sits at the level of st
 xmld st st vss vss sg13_lv_nmos w=1u l=20u ; sets xc near 0.3 V, above the sinks' saturation
 
@@ -53,7 +53,7 @@ xmpw pd run pwell pwell sg13_hv_pmos w=0.5u l=0.5u
 * the gate after a load drop. Both sides grow together, so the copy adds no
 * offset. Its switch keeps it off while starting, when the sinks would charge
 * xcc from VOUT.
-xmsl sv pb vrect vrect sg13_hv_pmos w=4u l=4u ; caps the copy at 200 nA, since an unlimited copy latches the gate stage with the pass device fully on
+xmsl sv pb vrect vrect sg13_hv_pmos w=1u l=1u ; caps the copy at 200 nA, since an unlimited copy latches the gate stage with the pass device fully on
 xmsen sd1 gate sv pwell sg13_hv_pmos w=4u l=0.5u ; 1/100 of the pass device, 100 nA at 10 uA
 xmsw sn sun sd1 vss sg13_hv_nmos w=1u l=0.5u
 xmsn sn sn vss vss sg13_hv_nmos w=1u l=2u
@@ -62,12 +62,8 @@ xmsk xc sn vss vss sg13_hv_nmos w=1u l=2u
 
 * compensation
 xcm gate vout cap_cmim w=18u l=18u ; 0.5 pF, damps the 2.5 MHz ringing of the gate stage with 20 pF on VOUT
-xcc xc vout cap_cmim w=115u l=115u ; 20 pF, crossover near 10 kHz with the OTA's 1.5 uS and a divider of 0.5
+xcc xc vout cap_cmim w=72.7u l=72.7u ; 8 pF, crossover near 25 kHz with the OTA's 1.5 uS and a divider of 0.5; 8 pF rather than 20, since it loads VOUT while starting
 
-* Tie the gate to VRECT for fast edges, so that a VRECT step of 0.1 V in
-* 0.1 us leaves the pass device's drive nearly unchanged. Against xcm alone
-* the gate followed only half of such a step.
-xcf gate pwell cap_cmim w=45u l=45u ; 3 pF
 
 * feedback divider, 1 uA at 1.2 V
 xrtop vout tc vss rhigh w=0.5u l=194u ; 574 kohm
@@ -100,13 +96,19 @@ xmrp run off_h vrect vrect sg13_hv_pmos w=0.5u l=0.5u
 xmrn run off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff gate run pwell pwell sg13_hv_pmos w=2u l=0.5u ; holds the pass gate at the higher of VRECT and VOUT while off, so a charged buffer cannot discharge backwards
 
-* start-up pull-down until IBIAS is present
+* start-up pull-down until VREF is present
 xmpu su vout vrect vrect sg13_hv_pmos w=0.45u l=100u ; 30 nA at most in regulation, on only while VOUT is well below VRECT
-xmdc su vout sd vss sg13_hv_nmos w=0.5u l=0.5u ; shields the detector
-xmdet sd ibias vss vss sg13_hv_nmos w=8u l=2u ng=8 ; IBIAS copy, 400 nA, so su falls soon after the pin settles
+* su comes back whenever VREF goes. In a brown-out VOUT and VRECT fall together, so
+* xmpu stays off, and the loop, comparing fb with a VREF at 0 V, held the pass device
+* off after the RF returned: VOUT stayed near 0.85 V while VRECT rose to 1.5 V
+* (brownout, tt). VREF's 1 uA through xmvr outweighs this one in regulation.
+xmsq su vss vrect vrect sg13_hv_pmos w=0.5u l=40u ; about 0.1 uA, lifts su's 0.4 pF by 0.25 V/us
 
 * Release the pass device as soon as VREF arrives, because the IBIAS pin
 * takes about 1 us to settle and VRECT may leave its start level before.
+* VREF alone holds su low: an IBIAS copy here kept su low for microseconds
+* after a brown-out took the system's bias away, while the loop, with VREF
+* gone, turned the pass device off and VOUT fell to 0.6 V.
 xmvc su vout sv2 vss sg13_hv_nmos w=1u l=0.5u ; shields the thin-oxide device
 xmvr sv2 vref vss vss sg13_lv_nmos w=2u l=0.5u ; about 1 uA at VREF 0.6 V, tt
 
@@ -134,8 +136,8 @@ xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 170 uA that a 17 V/us e
 * oxide, because thin-oxide ones leaked enough at ff_hot to hold VOUT at 1.05 V.
 
 * pull-up boost, VOUT high
-xmut ut pb vrect vrect sg13_hv_pmos w=4u l=4u ; 200 nA, so that the excess charges ub fast
-xmua ua fb ut ut sg13_lv_pmos w=1.15u l=1u
+xmut ut pb vrect vrect sg13_hv_pmos w=1u l=1u ; 200 nA, so that the excess charges ub fast
+xmua ua fb ut ut sg13_lv_pmos w=1.05u l=1u
 xmub ub vref ut ut sg13_lv_pmos w=1u l=1u
 xmuad ua ua vss vss sg13_lv_nmos w=4u l=2u
 xmuac ub ua vss vss sg13_lv_nmos w=4u l=2u
@@ -145,7 +147,7 @@ xmus ub su vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmuf ub off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * pull-down boost, VOUT low
-xmdt nt pb vrect vrect sg13_hv_pmos w=1u l=4u ; 50 nA
+xmdt nt pb vrect vrect sg13_hv_pmos w=0.5u l=2u ; 50 nA
 xmda na fb nt nt sg13_lv_pmos w=1u l=1u
 xmdb nb vref nt nt sg13_lv_pmos w=2u l=1u
 xmdbd nb nb vss vss sg13_lv_nmos w=4u l=2u
@@ -154,6 +156,19 @@ xmdd na na vss vss sg13_hv_nmos w=0.5u l=4u
 xmdo gate na vss vss sg13_hv_nmos w=2u l=0.45u ; 35 times xmdd
 xmds1 na su vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmds2 na off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+
+* Gate floor. While VOUT is under its target the loop would drive the pass gate
+* to 0 V, from where it must climb about 0.55 V before the pass device lets go
+* of VRECT, and VOUT followed the clamp's move 80 to 150 mV past its target.
+* A copy of the pass device, always saturated, compares the current that the
+* gate allows with a sink of about 1 uA; its excess pulls pd, so that the pull-up
+* holds the gate where the pass device could carry about 800 uA, well above the
+* largest load. The gate then climbs about 0.25 V at the handover.
+xmfc fl gate vrect pwell sg13_hv_pmos w=0.5u l=0.5u ; 1/800 of the pass device, 12 nA at a 10 uA load
+xmfs fl ibias vss vss sg13_hv_nmos w=10u l=1u ; about 1 uA, 20 IBIAS units: the floor at about 800 uA of pass current; at 400 uA it held VOUT at 1.08 V under 250 uA
+xmfd fl fl vss vss sg13_hv_nmos w=1u l=1u ; takes the copy's excess over the sink
+xmfo pd fl vss vss sg13_hv_nmos w=4u l=1u ; 4 times the excess onto pd, and xmgu copies it onto the gate
 
 Cwire_gate gate vss 5f
 Cwire_xc xc vss 3f
@@ -172,4 +187,5 @@ Cwire_ub ub vss 2f
 Cwire_nt nt vss 2f
 Cwire_na na vss 2f
 Cwire_nb nb vss 2f
+Cwire_fl fl vss 2f
 .ends ldo

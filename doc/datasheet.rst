@@ -3,7 +3,7 @@ jamrect datasheet
 
 jamrect converts 868 MHz power from a 50 ohm antenna into a regulated 1.2 V for the buffer capacitor of a sensor microcontroller. You connect the antenna through an external shunt capacitor and coil, and the bond wire to RFIN. The rectifier is two 2-stage Dickson sections of diode-connected thin-oxide PMOS, each with its well and gate on its cathode. Three thick-oxide switches place them in series (4 stages) for low input power or in parallel (2 stages) for high input power. The rectifier output, VRECT, feeds a split reservoir of two 30 pF halves, a shunt clamp, the LDO and the comparators. The LDO regulates VOUT, and a supervisor feeds the controller's own rail, VLOGIC, from VOUT.
 
-Every figure in this datasheet comes from the schematic (transistors with estimated wire loads) unless it says otherwise. No layout and no Verilog-A model exist yet.
+The rectifier core is drawn, and the benches simulate its extracted netlist with every other block as its schematic (transistors with estimated wire loads); each table below says which its figures come from. No Verilog-A model exists yet.
 
 Pins
 ----
@@ -59,7 +59,7 @@ Pins
 Operation
 ---------
 
-At power-up every node is at 0 V and the system's VREF and IBIAS are absent. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent, both halves are held apart, and the LDO's start-up pull-down lets VOUT follow VRECT. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. The halves then join VRECT, and the first frame starts when the guard reports both halves ready. The same path restarts the macro after a brown-out, because losing IBIAS returns the rectifier to 2 stages.
+At power-up every node is at 0 V and the system's VREF and IBIAS are absent. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent, both halves are held apart, and the LDO's pass device is fully on, so VOUT follows VRECT. One shunt clamp, which needs no bias, holds VRECT at its start level of about 1.15 V while IBIAS is absent, so VOUT cannot pass it. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. VREF releases the LDO's gate, and about 1 us after IBIAS arrives the clamp moves to its operating level, about 1.45 V in 2 stages and 1.50 V in 4 stages. The halves then join VRECT, and the first frame starts when the guard reports both halves ready. The same path restarts the macro after a brown-out, because losing IBIAS returns the rectifier to 2 stages.
 
 Between frames a bias-free sag latch sets 2 stages when VRECT falls while in 4 stages. It never acts under FORCE, and it is cleared at the start of every frame and by an abort. The configuration follows, in this order of priority, the start-up rule, the sag latch, the controller and FORCE.
 

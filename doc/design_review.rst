@@ -274,3 +274,97 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - A source holds VOUT at 1.18 V, so the pass device is fully on and the current settles within 1 us.
      - eff_m6, eff_settled
      - done
+
+Review of the corner landings
+-----------------------------
+
+The landed corners were reviewed as netlists and with block and whole-circuit runs at points that the sign-off run does not use, at tt, ss_cold and ff_hot. A second reviewer then worked cases through the repair directions, and R35 to R38 corrected them. Numbering continues from the review above. The status column gives the state after the sign-off run named in the README; rows that the next piece of work takes up (ties, the frame on request, the whole bench's starting grid) say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 17 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R27
+     - A cold start at 0 dBm lifted VOUT, and VLOGIC with it, to 2.55 V, with VRECT at 3.33 V, because IBIAS switched the coarse clamp off before the fine clamp's integrator could hold anything.
+     - blocking
+     - One shunt clamp that needs no bias and is never switched off, with its reference made from VRECT alone; nobias_h and parallel_h select its start level (1.14 to 1.17 V over the corners at 10 uA, clamp_dc), its 2-stage level (1.41 to 1.45 V) and its 4-stage level, 50 mV higher. The LDO's start-up limiter and overshoot pull-up are gone, and the start level bounds VOUT while the pass device is fully on.
+     - clamp, overshoot and vlogic_peak at 0 and +3 dBm, thin_oxide_max, every corner
+     - met at every corner: clamp 1.43 to 1.47 V, vlogic_peak at most 1.16 V; overshoot met at ss_cold and ff_hot (at most 1.19 V) and at tt, +3 dBm (1.188 V), open at tt, 0 dBm (1.294 V, signoff/pending)
+   * - R28
+     - At 0 dBm VOUT left the band in every frame, and the LDO followed any move of VRECT faster than about 5 mV/us.
+     - blocking
+     - The clamp's levels now differ by 50 mV between the configurations. The LDO's large-signal current comes from class-AB boost pairs with dead zones and a floor on the pass gate; ties and the frame on request are the next piece of work.
+     - vout_reg, pick_low, pick_high; ldo_step with VRECT steps
+     - open: taken up by the next piece of work (signoff/pending)
+   * - R29
+     - The sag latch acts after VOUT has collapsed, and sets where it must not.
+     - blocking
+     - Not changed here: the fall rule and the frame on request are the next piece of work.
+     - pick_high, sag_clear, vout_reg
+     - open: taken up by the next piece of work
+   * - R30
+     - The overhead read 9.0 uA at VRECT 2.4 V, where the fine clamp conducted by design.
+     - major
+     - The overhead bench holds VRECT at 1.3 and 1.4 V, under the clamp's onset, and the row clamp_onset holds the clamp's current at 1.30 V under 100 nA at every corner.
+     - overhead (tt), clamp_onset (every corner)
+     - met: overhead 3.62 and 3.67 uA at 1.3 and 1.4 V (tt); clamp_onset 25 to 67 nA
+   * - R31
+     - The whole bench's starting state was a table of guesses, and a failed operating point became a cold start that the post script judged.
+     - major
+     - In part: VRECT now starts under the clamp's lowest level, and the whole and brown-out decks set gmin to 1e-15, with which every whole run's operating point converges at tt, ss_cold and ff_hot (whole, 10 ns runs). The grid of starting states and the post script's check of the preset are the next piece of work.
+     - whole
+     - open: taken up by the next piece of work
+   * - R32
+     - The cold start at -10 dBm took 5.83 us at tt and 5.60 us at ss_cold, because VOUT also charged VLOGIC's 20 pF and the LDO's 20 pF compensation capacitor.
+     - blocking
+     - VLOGIC joins once IBIAS is present, through a limited current. The compensation capacitor is 8 pF, no longer 20, which keeps 55 degrees of phase margin; with xc held at ground while starting, that 8 pF and the 0.5 pF from the pass gate still load VOUT, against the review's 5 pF.
+     - startup at every corner
+     - open: startup 5.44 us at tt, under the band at ss_cold and ff_hot (signoff/pending); xcc_cold_start pending
+   * - R33
+     - A cold start that overshot and never settled printed no peak.
+     - moderate
+     - The cold-start deck prints the peaks of VOUT, VRECT and VLOGIC whether or not VOUT settles, and runs at 0 and +3 dBm at every corner.
+     - overshoot, vlogic_peak, clamp, diode_peak, thin_oxide_max
+     - done: every run prints its peaks (clamp deck)
+   * - R34
+     - The efficiency bench failed at ss_cold in 4 stages.
+     - major
+     - Not changed here; the model's agreement row, which needs the bench at every corner, comes with the model.
+     - eff, agree
+     - open
+   * - R35
+     - A 1.60 V level in 2 stages overstresses the section diodes at ss_cold.
+     - major
+     - The 2-stage level is 1.41 V at ss_cold and 1.44 V at tt and ff_hot (clamp_dc), the 4-stage level 50 mV above it.
+     - diode_peak at +3 dBm, every corner
+     - met: diode_peak at most 1.443 V (ss_cold, +3 dBm)
+   * - R36
+     - A deficit under about 10 uA in 4 stages is never caught between frames.
+     - major
+     - The frame on request is the next piece of work.
+     - load steps in 4 stages
+     - open: taken up by the next piece of work
+   * - R37
+     - Leaving the start level as IBIAS arrives overshoots, or a slow enough move breaks the 5 us start.
+     - major
+     - The start level is 1.14 to 1.17 V; the move starts about 1 us after nobias_h falls and runs at about 0.2 V/us at 0 dBm, tt. The gate stage sources 1.2 to 1.3 uA at 60 mV over the target and sinks 0.05 uA at 60 mV under it (DC sweep, tt), short of the 2 uA: stronger boosts formed a relaxation oscillation (design notes). A floor on the pass gate halves the gate's climb at the handover.
+     - overshoot at 0 and +3 dBm, startup, ldo_start_peak
+     - open: overshoot at tt, 0 dBm, and ldo_start_peak (signoff/pending)
+   * - R38
+     - The reconfiguration step is larger than the tie and sits at the guard's threshold.
+     - moderate
+     - Ties and the guard's blanking are the next piece of work; ldo_step moves VRECT by 0.1 V within 0.1 us both ways.
+     - pick rows, guard_abort, ldo_step
+     - open: taken up by the next piece of work
+   * - R39
+     - The datasheet said that no layout exists.
+     - minor
+     - The datasheet now says that the core is drawn and that its benches simulate the extracted netlist.
+     - datasheet
+     - done

@@ -2,10 +2,11 @@
 .save v(abort) v(decision) v(guard_on) v(hold_a) v(hold_b) v(ldo_off) v(parallel) v(ready)
 + v(reset_n) v(strobe) v(vlogic) v(vout) v(vrect) v(vref) v(xdut.join_a) v(xdut.join_b)
 + v(xdut.xclamp.dt) v(xdut.xclamp.s) v(xdut.xclamp.t_low) v(xdut.xcore.a_out) v(xdut.xcore.b_in) v(xdut.xcore.xa_mid) v(xdut.xcore.xa_pump1) v(xdut.xcore.xa_pump2)
-+ v(xdut.xcore.xb_mid) v(xdut.xcore.xb_pump1) v(xdut.xcore.xb_pump2) v(xdut.xdown_abort.inb) v(xdut.xdown_decision.inb) v(xdut.xdown_ready.inb) v(xdut.xldo.fb) v(xdut.xldo.st)
-+ v(xdut.xldo.sx) v(xdut.xldo.sy) v(xdut.xldo.ta) v(xdut.xldo.tb) v(xdut.xldo.tc) v(xdut.xldo.td) v(xdut.xldo.tn0) v(xdut.xldo.tn1)
-+ v(xdut.xldo.xc) v(xdut.xldo.xota.da) v(xdut.xldo.xota.tail) v(xdut.xsupervisor.det) v(xdut.xsupervisor.hy) v(xdut.xsupervisor.m) v(xdut.xsupervisor.swell) v(xdut.xsupervisor.swg)
-+ v(xdut.xsupervisor.t1) v(xdut.xup_guard.inb) v(xdut.xup_join_a.inb) v(xdut.xup_join_b.inb) v(xdut.xup_ldo_off.inb) v(xdut.xup_parallel.inb) v(xdut.xup_reset.inb) v(xdut.xup_strobe.inb)
++ v(xdut.xcore.xb_mid) v(xdut.xcore.xb_pump1) v(xdut.xcore.xb_pump2) v(xdut.xdown_abort.inb) v(xdut.xdown_decision.inb) v(xdut.xdown_ready.inb) v(xdut.xldo.fb) v(xdut.xldo.na)
++ v(xdut.xldo.nb) v(xdut.xldo.nt) v(xdut.xldo.st) v(xdut.xldo.sv2) v(xdut.xldo.sx) v(xdut.xldo.sy) v(xdut.xldo.ta) v(xdut.xldo.tb)
++ v(xdut.xldo.tc) v(xdut.xldo.td) v(xdut.xldo.tn0) v(xdut.xldo.tn1) v(xdut.xldo.ua) v(xdut.xldo.ub) v(xdut.xldo.ut) v(xdut.xldo.xc)
++ v(xdut.xldo.xota.da) v(xdut.xldo.xota.tail) v(xdut.xsupervisor.det) v(xdut.xsupervisor.hy) v(xdut.xsupervisor.m) v(xdut.xsupervisor.swell) v(xdut.xsupervisor.swg) v(xdut.xsupervisor.t1)
++ v(xdut.xsupervisor.vsup) v(xdut.xup_guard.inb) v(xdut.xup_join_a.inb) v(xdut.xup_join_b.inb) v(xdut.xup_ldo_off.inb) v(xdut.xup_parallel.inb) v(xdut.xup_reset.inb) v(xdut.xup_strobe.inb)
 .control
 * xdut.xcore
 set thin_pairs = ( v(xdut.xcore.xa_mid)-v(xdut.xcore.xa_pump2) v(xdut.xcore.xb_mid)-v(xdut.xcore.xb_pump1) v(xdut.xcore.xb_mid)-v(xdut.xcore.xb_pump2) v(xdut.xcore.xa_pump1) v(xdut.xcore.xa_mid)-v(xdut.xcore.xa_pump1) v(xdut.xcore.a_out)-v(xdut.xcore.xa_pump2) v(vrect)-v(xdut.xcore.xb_pump2) v(xdut.xcore.b_in)-v(xdut.xcore.xb_pump1) )
@@ -14,9 +15,9 @@ set thin_pairs = ( $thin_pairs v(xdut.xclamp.dt)-v(xdut.xclamp.t_low) v(xdut.xcl
 * xdut.xldo.xota
 set thin_pairs = ( $thin_pairs v(xdut.xldo.fb)-v(xdut.xldo.xota.da) v(xdut.xldo.xota.da)-v(xdut.xldo.xota.tail) v(xdut.xldo.fb)-v(xdut.xldo.xota.tail) v(vref)-v(xdut.xldo.xc) v(xdut.xldo.xc)-v(xdut.xldo.xota.tail) v(vref)-v(xdut.xldo.xota.tail) v(xdut.xldo.xota.da) v(xdut.xldo.xc)-v(xdut.xldo.xota.da) v(xdut.xldo.xc) )
 * xdut.xldo
-set thin_pairs = ( $thin_pairs v(xdut.xldo.st) v(xdut.xldo.tn0) v(vout)-v(xdut.xldo.tn0) v(vout) v(xdut.xldo.tn1) v(vout)-v(xdut.xldo.tn1) v(xdut.xldo.ta)-v(xdut.xldo.tn0) v(xdut.xldo.sx)-v(xdut.xldo.ta) v(xdut.xldo.ta) v(xdut.xldo.sx)-v(xdut.xldo.tn0) v(xdut.xldo.sx) v(vout)-v(xdut.xldo.ta) v(vout)-v(xdut.xldo.sx) v(xdut.xldo.tb) v(xdut.xldo.sx)-v(xdut.xldo.tb) v(xdut.xldo.tb)-v(xdut.xldo.tn0) v(vout)-v(xdut.xldo.tb) v(xdut.xldo.tc)-v(xdut.xldo.tn0) v(xdut.xldo.sy)-v(xdut.xldo.tc) v(xdut.xldo.tc) v(xdut.xldo.sy)-v(xdut.xldo.tn0) v(xdut.xldo.sy) v(vout)-v(xdut.xldo.tc) v(vout)-v(xdut.xldo.sy) v(xdut.xldo.td) v(xdut.xldo.sy)-v(xdut.xldo.td) v(xdut.xldo.td)-v(xdut.xldo.tn0) v(vout)-v(xdut.xldo.td) v(xdut.xldo.sx)-v(xdut.xldo.tn1) v(xdut.xldo.fb)-v(xdut.xldo.sx) v(xdut.xldo.fb)-v(xdut.xldo.tn1) v(xdut.xldo.fb) v(vout)-v(xdut.xldo.fb) v(xdut.xldo.fb)-v(xdut.xldo.sy) v(xdut.xldo.sy)-v(xdut.xldo.tn1) )
+set thin_pairs = ( $thin_pairs v(xdut.xldo.st) v(xdut.xldo.tn0) v(vout)-v(xdut.xldo.tn0) v(vout) v(xdut.xldo.tn1) v(vout)-v(xdut.xldo.tn1) v(xdut.xldo.ta)-v(xdut.xldo.tn0) v(xdut.xldo.sx)-v(xdut.xldo.ta) v(xdut.xldo.ta) v(xdut.xldo.sx)-v(xdut.xldo.tn0) v(xdut.xldo.sx) v(vout)-v(xdut.xldo.ta) v(vout)-v(xdut.xldo.sx) v(xdut.xldo.tb) v(xdut.xldo.sx)-v(xdut.xldo.tb) v(xdut.xldo.tb)-v(xdut.xldo.tn0) v(vout)-v(xdut.xldo.tb) v(xdut.xldo.tc)-v(xdut.xldo.tn0) v(xdut.xldo.sy)-v(xdut.xldo.tc) v(xdut.xldo.tc) v(xdut.xldo.sy)-v(xdut.xldo.tn0) v(xdut.xldo.sy) v(vout)-v(xdut.xldo.tc) v(vout)-v(xdut.xldo.sy) v(xdut.xldo.td) v(xdut.xldo.sy)-v(xdut.xldo.td) v(xdut.xldo.td)-v(xdut.xldo.tn0) v(vout)-v(xdut.xldo.td) v(xdut.xldo.sx)-v(xdut.xldo.tn1) v(xdut.xldo.fb)-v(xdut.xldo.sx) v(xdut.xldo.fb)-v(xdut.xldo.tn1) v(xdut.xldo.fb) v(vout)-v(xdut.xldo.fb) v(xdut.xldo.fb)-v(xdut.xldo.sy) v(xdut.xldo.sy)-v(xdut.xldo.tn1) v(vref)-v(xdut.xldo.sv2) v(xdut.xldo.sv2) v(vref) v(xdut.xldo.fb)-v(xdut.xldo.ua) v(xdut.xldo.ua)-v(xdut.xldo.ut) v(xdut.xldo.fb)-v(xdut.xldo.ut) v(vref)-v(xdut.xldo.ub) v(xdut.xldo.ub)-v(xdut.xldo.ut) v(vref)-v(xdut.xldo.ut) v(xdut.xldo.ua) v(xdut.xldo.ua)-v(xdut.xldo.ub) v(xdut.xldo.ub) v(xdut.xldo.fb)-v(xdut.xldo.na) v(xdut.xldo.na)-v(xdut.xldo.nt) v(xdut.xldo.fb)-v(xdut.xldo.nt) v(vref)-v(xdut.xldo.nb) v(xdut.xldo.nb)-v(xdut.xldo.nt) v(vref)-v(xdut.xldo.nt) v(xdut.xldo.nb) v(xdut.xldo.na)-v(xdut.xldo.nb) v(xdut.xldo.na) )
 * xdut.xsupervisor
-set thin_pairs = ( $thin_pairs v(vlogic)-v(xdut.xsupervisor.swg) v(vlogic)-v(vout) v(vlogic)-v(xdut.xsupervisor.swell) v(vout)-v(xdut.xsupervisor.swg) v(xdut.xsupervisor.swell)-v(xdut.xsupervisor.swg) v(vout)-v(xdut.xsupervisor.swell) v(xdut.xsupervisor.swg) v(xdut.xsupervisor.m)-v(xdut.xsupervisor.t1) v(xdut.xsupervisor.m) v(xdut.xsupervisor.t1) v(vlogic)-v(xdut.xsupervisor.m) v(xdut.xsupervisor.det)-v(xdut.xsupervisor.m) v(vlogic)-v(xdut.xsupervisor.det) v(reset_n)-v(xdut.xsupervisor.det) v(xdut.xsupervisor.det)-v(xdut.xsupervisor.hy) v(xdut.xsupervisor.det) v(reset_n)-v(xdut.xsupervisor.hy) v(reset_n) v(xdut.xsupervisor.hy) v(reset_n)-v(vlogic) )
+set thin_pairs = ( $thin_pairs v(vlogic)-v(xdut.xsupervisor.swg) v(vlogic)-v(xdut.xsupervisor.vsup) v(vlogic)-v(xdut.xsupervisor.swell) v(xdut.xsupervisor.swg)-v(xdut.xsupervisor.vsup) v(xdut.xsupervisor.swell)-v(xdut.xsupervisor.swg) v(xdut.xsupervisor.swell)-v(xdut.xsupervisor.vsup) v(xdut.xsupervisor.swg) v(xdut.xsupervisor.vsup) v(xdut.xsupervisor.m)-v(xdut.xsupervisor.t1) v(xdut.xsupervisor.m) v(xdut.xsupervisor.t1) v(vlogic)-v(xdut.xsupervisor.m) v(xdut.xsupervisor.det)-v(xdut.xsupervisor.m) v(vlogic)-v(xdut.xsupervisor.det) v(reset_n)-v(xdut.xsupervisor.det) v(xdut.xsupervisor.det)-v(xdut.xsupervisor.hy) v(xdut.xsupervisor.det) v(reset_n)-v(xdut.xsupervisor.hy) v(reset_n) v(xdut.xsupervisor.hy) v(reset_n)-v(vlogic) )
 * xdut.xup_parallel
 set thin_pairs = ( $thin_pairs v(parallel)-v(xdut.xup_parallel.inb) v(vlogic)-v(xdut.xup_parallel.inb) v(parallel)-v(vlogic) v(xdut.xup_parallel.inb) v(parallel) )
 * xdut.xup_reset
