@@ -2,9 +2,9 @@
 
 PYTHON := build/venv/bin/python
 .DEFAULT_GOAL := all
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv gmid sim test check readme crossings
+.PHONY: all venv gmid sim test check readme crossings start-low-corners
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -55,7 +55,7 @@ check: test
 
 # README tables from the sign-off run left in build/signoff; RUN names that run
 readme: venv
-	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect rect_core
+	$(PYTHON) scripts/readme_table.py --run "$(RUN)" jamrect cold_start rect_core
 
 # each block's shortest bench at the crossing corners, outside CI; results in doc/crossings.rst
 # A missed row is a result of these runs, so a FAIL verdict (exit 1) does not stop the
@@ -63,3 +63,7 @@ readme: venv
 crossings: all
 	signoff run crossings/crossings.toml || [ $$? -eq 1 ]
 	$(PYTHON) scripts/corner_table.py --run "$(RUN)" --crossings build/signoff/crossings/spec/table.md
+
+# the -12 dBm cold start at the corners that CI leaves out; results in the README
+start-low-corners: all
+	signoff sim signoff/cold_start.toml start_low --corner ss_cold,ff_hot -j 2 --out build/signoff/start_low_corners

@@ -65,15 +65,7 @@ cforce_par force_par 0 5f
 vmark_join mark_join 0 {t_join}
 vmark_stop mark_stop 0 {t_stop}
 
-* end of the frame, on bench nodes only: the guard is on from the join through both
-* trials and turns off at the keep or an abort. frame_on charges to 1 V once the guard
-* has been on, and kept then ramps at 1 V/us, so it passes 1 V 1 us after the keep.
-bframe_on 0 frame_on i={(v(guard_on) > 0.6 && v(frame_on) < 1) ? 10u : 0}
-cframe_on frame_on 0 1p
-rframe_on frame_on 0 1T ; a DC path for the operating point, 1 pA at 1 V
-bkept 0 kept i={(v(frame_on) > 0.9 && v(guard_on) < 0.6) ? 1u : 0}
-ckept kept 0 1p
-rkept kept 0 1T
+.include benches/lib/frame_end.sp
 
 * A run whose VOUT has spent 1 us in all below 1.0 V after the join, where the system
 * and its bias are off, cannot complete a frame, so it stops there too: down ramps at

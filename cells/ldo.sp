@@ -135,8 +135,11 @@ xmxs xc su vss vss sg13_hv_nmos w=20u l=0.5u ; sinks the 170 uA that a 17 V/us e
 * once VOUT is some tens of millivolts from its target. The mirrors are thick
 * oxide, because thin-oxide ones leaked enough at ff_hot to hold VOUT at 1.05 V.
 
+* Open both tails while starting, since the preset pb turns them fully on.
+xmte tsw su vrect vrect sg13_hv_pmos w=1u l=0.5u
+
 * pull-up boost, VOUT high
-xmut ut pb vrect vrect sg13_hv_pmos w=1u l=1u ; 200 nA, so that the excess charges ub fast
+xmut ut pb tsw vrect sg13_hv_pmos w=1u l=1u ; 200 nA, so that the excess charges ub fast
 xmua ua fb ut ut sg13_lv_pmos w=1.05u l=1u
 xmub ub vref ut ut sg13_lv_pmos w=1u l=1u
 xmuad ua ua vss vss sg13_lv_nmos w=4u l=2u
@@ -147,7 +150,7 @@ xmus ub su vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmuf ub off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * pull-down boost, VOUT low
-xmdt nt pb vrect vrect sg13_hv_pmos w=0.5u l=2u ; 50 nA
+xmdt nt pb tsw vrect sg13_hv_pmos w=0.5u l=2u ; 50 nA
 xmda na fb nt nt sg13_lv_pmos w=1u l=1u
 xmdb nb vref nt nt sg13_lv_pmos w=2u l=1u
 xmdbd nb nb vss vss sg13_lv_nmos w=4u l=2u
@@ -164,11 +167,17 @@ xmds2 na off_h vss vss sg13_hv_nmos w=0.5u l=0.5u
 * A copy of the pass device, always saturated, compares the current that the
 * gate allows with a sink of about 1 uA; its excess pulls pd, so that the pull-up
 * holds the gate where the pass device could carry about 800 uA, well above the
-* largest load. The gate then climbs about 0.25 V at the handover.
-xmfc fl gate vrect pwell sg13_hv_pmos w=0.5u l=0.5u ; 1/800 of the pass device, 12 nA at a 10 uA load
+* largest load, and stops the pull-down boost. The gate then climbs about 0.25 V
+* at the handover. The floor is open while starting, because with the gate held at
+* ground its copy drew 4.3 uA and pushed 2.5 uA into the gate, more than the
+* rectifier gives at -12 dBm (tt, VRECT 1.0 V).
+xmfe fsw su vrect pwell sg13_hv_pmos w=1u l=0.5u ; opens the copy while starting, when the gate is held at ground
+xmfc fl gate fsw pwell sg13_hv_pmos w=0.5u l=0.5u ; 1/800 of the pass device, 12 nA at a 10 uA load
 xmfs fl ibias vss vss sg13_hv_nmos w=10u l=1u ; about 1 uA, 20 IBIAS units: the floor at about 800 uA of pass current; at 400 uA it held VOUT at 1.08 V under 250 uA
 xmfd fl fl vss vss sg13_hv_nmos w=1u l=1u ; takes the copy's excess over the sink
 xmfo pd fl vss vss sg13_hv_nmos w=4u l=1u ; 4 times the excess onto pd, and xmgu copies it onto the gate
+xmfn na fl vss vss sg13_hv_nmos w=4u l=1u ; so that the floor and the pull-down boost do not fight in dropout
+xmfz fl su vss vss sg13_hv_nmos w=0.5u l=0.5u ; holds fl while starting, against the open copy's leakage
 
 Cwire_gate gate vss 5f
 Cwire_xc xc vss 3f
@@ -188,4 +197,6 @@ Cwire_nt nt vss 2f
 Cwire_na na vss 2f
 Cwire_nb nb vss 2f
 Cwire_fl fl vss 2f
+Cwire_fsw fsw vss 1f
+Cwire_tsw tsw vss 1f
 .ends ldo

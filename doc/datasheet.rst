@@ -61,11 +61,13 @@ Operation
 
 At power-up every node is at 0 V and the system's VREF and IBIAS are absent. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent, both halves are held apart, and the LDO's pass device is fully on, so VOUT follows VRECT. One shunt clamp, which needs no bias, holds VRECT at its start level of about 1.15 V while IBIAS is absent, so VOUT cannot pass it. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. VREF releases the LDO's gate, and about 1 us after IBIAS arrives the clamp moves to its operating level, about 1.45 V in 2 stages and 1.50 V in 4 stages. The halves then join VRECT, and the first frame starts when the guard reports both halves ready. The same path restarts the macro after a brown-out, because losing IBIAS returns the rectifier to 2 stages.
 
+The halves start that first join empty, and the join takes VOUT below the band. At -12 dBm into 2 uA and tt, VRECT falls from 1.48 V to about 1.0 V and VOUT to 0.85 V, and the first frame keeps about 32 us after power-up. After a cold start, main_typ and vout_sens are therefore failing, although the whole bench, which starts with the halves charged, meets them.
+
 Between frames a bias-free sag latch sets 2 stages when VRECT falls while in 4 stages. It never acts under FORCE, and it is cleared at the start of every frame and by an abort. The configuration follows, in this order of priority, the start-up rule, the sag latch, the controller and FORCE.
 
 A frame lasts 64 clock cycles. In cycles 0 and 1 the rectifier runs in series with half B held, and in cycles 2 and 3 in parallel with half A held. At edge 4 the comparator compares the two halves, and at edge 5 the controller keeps the configuration whose half is higher and rejoins the halves. If VRECT falls 0.1 V below the held half during a trial, the guard aborts the trial at once, and the other configuration is kept.
 
-EN low stops the frames, joins the halves, opens the LDO's divider and turns its pass device off. FORCE high stops the frames and holds the halves apart, so that you can measure one configuration.
+EN low stops the frames, joins the halves and opens the LDO's divider. It does not cut VOUT off from VRECT: at the clamp's levels the pass device still conducts. FORCE high stops the frames and holds the halves apart, so that you can measure one configuration.
 
 Controller timing
 -----------------
@@ -115,7 +117,7 @@ A change of EN, FORCE or ready takes effect at the third rising clock edge after
 Characteristics
 ---------------
 
-These figures come from the sign-off run of commit 46b535b: transistors, with the rectifier core as its extracted layout and every other block as its schematic, at the corners tt, ss_cold and ff_hot unless named. The README holds the full table of rows that a script writes from the sign-off run.
+These figures come from transistors, with the rectifier core as its extracted layout and every other block as its schematic, at the corners tt, ss_cold and ff_hot unless named. Unless a row names another run, they come from `signoff sim` runs of the present circuits, made before the commit that added the sens_cold row; the -12 dBm cold-start rows come from start_low runs made before the hold of the floor's node fl (xmfz) was added. Rows marked as an earlier circuit come from a run whose LDO and clamp have since changed. The README holds the full table of rows from the latest sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -124,62 +126,71 @@ These figures come from the sign-off run of commit 46b535b: transistors, with th
      - Condition
      - Value
    * - VOUT over the join and the frame
-     - -10 dBm, 10 uA, tt
-     - 1.192 to 1.216 V
+     - -10 dBm, 10 uA, tt, halves charged at the start
+     - 1.192 to 1.216 V, earlier circuit (sign-off run of commit 46b535b)
    * - VOUT over the join and the frame
-     - -12 dBm, 2 uA, every corner
-     - 1.183 to 1.256 V
+     - -12 dBm, 2 uA, every corner, halves charged at the start
+     - 1.183 to 1.256 V, earlier circuit (sign-off run of commit 46b535b)
    * - VOUT over the join and the frame
-     - -10 and 0 dBm, 2 and 10 uA, every corner
-     - 0.653 to 1.473 V: 7 of 12 points leave the band (see signoff/pending)
+     - -10 and 0 dBm, 2 and 10 uA, every corner, halves charged at the start
+     - 0.653 to 1.473 V, earlier circuit (sign-off run of commit 46b535b): 7 of 12 points left the band
+   * - VOUT 1 us after the first frame's keep
+     - -12 dBm, 2 uA, cold start, tt
+     - 1.049 V (first keep at 32.3 us; the first join takes VOUT to 0.85 V)
+   * - VOUT passes 1.0 V
+     - -12 dBm, 2 uA, cold start
+     - 3.6 us at tt, 4.0 us at ss_cold, 2.7 us at ff_hot
    * - kept configuration
      - -12 dBm, 2 uA
-     - 2 stages at tt and ff_hot, 4 stages at ss_cold
+     - 2 stages at tt and ff_hot, 4 stages at ss_cold, earlier circuit (sign-off run of commit 46b535b)
    * - kept configuration
      - 0 dBm, 120 uA, started in 4 stages
-     - 2 stages at tt and ss_cold, 4 stages at ff_hot
+     - 2 stages at tt and ss_cold, 4 stages at ff_hot, earlier circuit (sign-off run of commit 46b535b)
    * - efficiency at the most power in regulation
      - -6 dBm, VOUT held at 1.18 V, tt
-     - 29.4 % in 2 stages (62.5 uA), 16.3 % in 4 stages (34.7 uA)
+     - 29.4 % in 2 stages (62.5 uA), 16.3 % in 4 stages (34.7 uA), earlier circuit (sign-off run of commit 46b535b)
    * - cold start to within 5 %
      - -10 dBm, 20 pF, 10 uA
-     - 7.8 us at tt, 7.9 us at ff_hot
+     - 5.08 us at tt; at ss_cold and ff_hot VOUT is still at 1.092 and 1.133 V after 6 us
    * - LDO phase margin
      - 0 to 250 uA, 20 pF to 1 nF, VRECT 1.45 to 2.4 V
-     - 74.1 to 89.9 degrees
+     - 55.2 to 89.5 degrees
    * - LDO output under mismatch
      - 10 uA, VRECT 1.45 to 2.4 V, 30 samples, tt, code 00
-     - 1.153 to 1.231 V
+     - 1.156 to 1.227 V
    * - trim
      - tt
      - code 00, 4.4 mV from 1.2 V before and after trim
    * - clamp phase margin
      - 10 uA to 1 mA, 5 to 65 pF
-     - 85.5 to 112.0 degrees
+     - 58.5 to 150.4 degrees
    * - peak VRECT
      - +3 dBm, cold start, no load
-     - 3.29 V at tt, 3.00 V at ff_hot
+     - 1.473 V at tt, 1.429 V at ss_cold, 1.455 V at ff_hot
+   * - peak VOUT
+     - 0 and +3 dBm, cold start
+     - 1.298 V at tt and 0 dBm, 1.152 to 1.202 V at the other points
    * - control overhead
-     - VRECT 1.45, 1.8 and 2.4 V, tt
-     - 3.65, 3.88 and 5.94 uA, of which the logic 1.46 uA
+     - VRECT 1.3 and 1.4 V, tt
+     - 3.69 and 3.75 uA, of which the logic 1.46 uA
    * - comparator
      - 50 mV at 1.3 and 2.5 V, 30 mismatch samples, tt
      - every decision right
    * - guard abort threshold
-     - 
+     -
      - 77 to 113 mV
    * - rejoin of a half 0.1 V low
-     - 
-     - 0.60 to 1.87 us
+     -
+     - 0.61 to 1.87 us
    * - section diode reverse current
      - 1.2 V
      - 0.007 to 65 nA
    * - drawn core
      - extracted, tt, -6 dBm into 24 kohm and 80 pF
-     - 1.491 V; 31822 um2; 673 fF of wiring and well junctions
+     - 1.491 V; 31822 um2; 673 fF of wiring and well junctions (sign-off run of commit 46b535b, same core)
    * - logic timing
      - routed, slow and fast Liberty, 5 % derate
-     - setup slack 19.2 ns, hold slack 0.115 ns, no route or design-rule violation
+     - setup slack 19.2 ns, hold slack 0.115 ns, no route or design-rule violation (sign-off run of commit 46b535b, same logic)
 
 The Verilog-A model does not exist yet, so the efficiency over Pav and the model rows have no figure.
 
@@ -188,8 +199,8 @@ Plots
 
 .. figure:: img/whole_m12_tt.png
 
-   VRECT, VOUT and the switches' gate net at -12 dBm and 2 uA, tt. The controller holds 2 stages under FORCE from 2.3 us, the halves join at 5.3 us, the frame tries 4 stages from 11.3 us and 2 stages from 13.3 us, and keeps 2 stages. Made by scripts/plot.py from the whole bench's table of the sign-off run of commit 46b535b (extracted core).
+   VRECT, VOUT and the switches' gate net at -12 dBm and 2 uA, tt. The controller holds 2 stages under FORCE from 2.3 us, the halves join at 5.3 us, the frame tries 4 stages from 11.3 us and 2 stages from 13.3 us, and keeps 2 stages. Made by scripts/plot.py from the whole bench's table of the sign-off run of commit 46b535b (extracted core), whose LDO and clamp were earlier circuits.
 
 .. figure:: img/whole_m10_tt.png
 
-   The same at -10 dBm and 10 uA, tt, which joins in 4 stages at 2.3 us and keeps 2 stages. Made by scripts/plot.py from the same sign-off run (extracted core).
+   The same at -10 dBm and 10 uA, tt, which joins in 4 stages at 2.3 us and keeps 2 stages. Made by scripts/plot.py from the same sign-off run (extracted core), an earlier circuit.

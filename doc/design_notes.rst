@@ -341,3 +341,14 @@ Every whole run's operating point failed every stepping method at tt, and ngspic
 Those runs then lost VRECT at time 0: from 1.5 V to 0.58 V within 0.25 us (whole, tt, -10 dBm, 10 uA). The bench pinned VRECT by .ic at 1.5 V, just above the new clamp's 4-stage level of 1.497 V, so the operating point drove the clamp's shunt gate, an integrator, to its top, and the shunt took VRECT down as soon as the .ic let go. VRECT now starts at 1.40 V in 4 stages and 1.35 V in 2, under the clamp's lowest levels (1.458 and 1.408 V at ss_cold, clamp_dc).
 
 Started under its level, the clamp's integrator rests with its gate at ground, and with IBIAS present its only tail is 13 nA, which moves the shunt gate by about 16 mV/us. At 0 dBm in 4 stages VRECT then rose from 1.40 to 2.00 V in 0.5 us and came back toward 1.5 V only over the following 10 us (whole, tt, 0 dBm, 10 uA, first microsecond saved). At the end of those runs VRECT is still falling toward the level after the keep, and its slope, taken over VRECT's 12 us time constant, gives -0.07 and 0.01 V for vrect_next. A shunt gate preset at 0.45 V cut the rise to 1.66 V, but the shunt carries 0.57 uA at that gate at tt and 17 uA at ff_hot, so no fixed preset serves every corner. Output mirrors of 2 and 4 times onto the shunt gate, with the direct path scaled alike, cut clamp_pm to 50 and 38.5 degrees at ff_hot and lost the start level at ff_hot in clamp_dc, and a boost tail switched by the thick side's current (xm_bgo from pd) came in only after 0.7 us. None is in. The whole bench's starting state belongs to the next piece of work, and a clamp that is fast in both directions with IBIAS present is open with it.
+
+LDO current at a low-power cold start
+-------------------------------------
+
+With the bias absent and the pass gate held at ground, the LDO drew 13.8 uA at VRECT 1.0 V into a 2 uA load, of which 2.8 uA reached VOUT (hand DC deck of the LDO, tt). The gate floor's copy had all of VRECT on its gate and drew 4.3 uA, and because its sink is an IBIAS copy, the whole of it went to pd, so the pull-up pushed 2.5 uA into the held gate. The boost tails, on the preset pb, added 1.3 uA. With the bias present and VRECT at 1.0 V the floor fought the pull-down boost, and the LDO drew 7.0 uA. The extracted core gives about 11 uA at 1.0 V in 2 stages at -12 dBm and tt, and about 6 uA at ss_cold.
+
+The floor's copy and both boost tails now open while su holds the gate, and the floor's excess stops the pull-down boost. The LDO then draws 3.1 uA with the bias absent and 4.3 uA in dropout at tt, 2.7 and 3.9 uA at ss_cold, and 3.7 and 4.9 uA at ff_hot (same deck and load). In the cold start at -12 dBm into 2 uA and 20 pF (start_low, extracted core, before xmfz was added to hold fl while starting) VOUT passes 1.0 V at 3.6 us at tt and 4.0 us at ss_cold, against 4.65 and 6.2 us for the circuit before the change. That circuit did not stall in this bench either: with the real core the rectifier's output during the first microseconds carries it past 1.0 V, where a DC source fitted to the core had held it at 0.95 V.
+
+The first frame's keep comes late at this power. At tt the halves join from empty about 26 us in, the join pulls VRECT from 1.48 V to about 1.0 V and VOUT to 0.85 V, and the frame keeps at 32.3 us. VOUT is 1.049 V 1 us later, and 1.041 V for the circuit before the change (start_low to 70 us, tt, hand copies of the run). The row sens_cold therefore misses at tt through the first join, which signoff/pending lists as first_join. At ff_hot the frame keeps at 13.1 us and VOUT ends at 1.189 V, and at ss_cold no frame had kept by 30 us, with VOUT at 1.200 V.
+
+A floor a quarter of that size was tried to cut the dropout current further: a copy of four devices in series, a 250 nA sink and a 16-times output onto pd. It drew 3.5 uA in dropout at ss_cold, but its fl node discharged slowly, so as VREF arrived in a +3 dBm cold start the floor lifted the gate to 0.75 V at VRECT 1.1 V. VOUT fell below 1.0 V, the bias went, and VOUT cycled between 0.6 and 1.1 V for the rest of the run (clamp, tt, +3 dBm, extracted core). At ff_hot and 0 dBm its VOUT peaked at 1.139 V, under the band, so the clamp deck gave no overshoot figure there. It is not in.

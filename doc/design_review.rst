@@ -368,3 +368,26 @@ The landed corners were reviewed as netlists and with block and whole-circuit ru
      - The datasheet now says that the core is drawn and that its benches simulate the extracted netlist.
      - datasheet
      - done
+
+Findings on the landed circuit
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 15 15
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - Before the bias, the LDO's gate floor and boost tails drew 11 uA beside the pass current at VRECT 1.0 V, more than the rectifier gives at -12 dBm.
+     - blocking
+     - Floor and tails open while starting; the floor stops the pull-down boost in dropout.
+     - sens_cold (start_low)
+     - open: misses at tt through the first join
+   * - The README and datasheet gave whole-bench figures from charged starts as if from cold starts, EN as cutting VOUT off, and figures of earlier circuits.
+     - moderate
+     - Each figure now says how it was started, or which circuit and run it comes from.
+     - README, datasheet
+     - done

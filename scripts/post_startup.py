@@ -2,7 +2,8 @@
 """Cold start and brown-out: peaks, and the time until VOUT is within 5 % of its target to the end of the run.
 
 With --peaks, a cold start that never settles still prints its peaks and passes; the
-high-power cold starts are judged on their peaks alone.
+high-power cold starts are judged on their peaks alone. With --end, a cold start is judged
+on the rails where the run ended, whether or not the bias or a frame ever came.
 """
 import sys
 from pathlib import Path
@@ -13,16 +14,29 @@ import measure  # noqa: E402
 TARGET = 1.2
 TOLERANCE = 0.05
 SYSTEM_ON = 1.0
+# the kept ramp rises at 1 V/us from the keep; 10 mV is 10 ns after it
+KEPT_MARK = 0.01
 
 
-def cold_start(path, peaks_only):
+def cold_start(path, mode):
     """Peaks of VOUT, VRECT and VLOGIC, then the settling time, which only the -10 dBm start must have."""
-    table = measure.read_table(path, ["vout", "vrect", "vlogic"])
+    table = measure.read_table(path, ["vout", "vrect", "vlogic", "kept"])
     vout = table["vout"]
     measure.figure("vout_end", vout[-1])
     measure.figure("vout_peak", max(vout))
     measure.figure("vrect_peak", max(table["vrect"]))
     measure.figure("vlogic_peak", max(table["vlogic"]))
+
+    # report the first frame's keep, which the bench's kept ramp marks
+    kept_at = next((time for time, level in zip(table["x"], table["kept"]) if level > KEPT_MARK), None)
+    measure.figure("frame_kept", 0 if kept_at is None else 1)
+    if kept_at is not None:
+        measure.figure("keep_us", 1e6 * kept_at)
+    if mode == "end":
+        measure.figure("vrect_end", table["vrect"][-1])
+        measure.figure("vlogic_end", table["vlogic"][-1])
+        return
+    peaks_only = mode == "peaks"
     if max(vout) < TARGET * (1 - TOLERANCE):
         raise measure.MeasureError(f"VOUT never reached the band: its peak is {max(vout):.4f} V")
     settled = measure.settle_time(table["x"], vout, TARGET, TOLERANCE)
@@ -60,8 +74,9 @@ def brownout(path):
 
 def main():
     folder = measure.run_folder()
-    peaks_only = "--peaks" in sys.argv[1:]
-    for name, function in (("startup.txt", lambda path: cold_start(path, peaks_only)), ("brownout.txt", brownout)):
+    options = sys.argv[1:]
+    mode = "peaks" if "--peaks" in options else "end" if "--end" in options else "settle"
+    for name, function in (("startup.txt", lambda path: cold_start(path, mode)), ("brownout.txt", brownout)):
         path = folder / name
         if path.exists():
             print(f"post_startup: reading {path}", file=sys.stderr, flush=True)

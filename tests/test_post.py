@@ -199,7 +199,7 @@ def startup_table(path, tau):
 
     x = times(1001, 10e-6)
     vout = [1.2 * (1 - math.exp(-t / tau)) for t in x]
-    write_table(path, x, [vout, [2.0] * len(x), vout])
+    write_table(path, x, [vout, [2.0] * len(x), vout, [0.0] * len(x)])
 
 
 def test_startup_settling_time(tmp_path):
@@ -298,7 +298,7 @@ def test_startup_peak_is_the_overshoot(tmp_path):
     # rises to an overshoot of 1.30 V at 1 us, then settles at 1.2 V
     x = times(1001, 10e-6)
     vout = [min(1.3 * t / 1e-6, 1.2 + 0.1 * math.exp(-(t - 1e-6) / 0.5e-6)) for t in x]
-    write_table(tmp_path / "startup.txt", x, [vout, [2.0] * len(x), vout])
+    write_table(tmp_path / "startup.txt", x, [vout, [2.0] * len(x), vout, [0.0] * len(x)])
     code, figures = run("post_startup.py", tmp_path)
     assert code == 0
     assert figures["vout_peak"] == [pytest.approx(1.3, abs=2e-3)]
@@ -313,7 +313,7 @@ def overshoot_table(path, vout_peak, vout_final, vrect_peak=1.5, vlogic_lag=0.0)
     vout = [min(vout_peak * t / 1e-6, vout_final + (vout_peak - vout_final) * math.exp(-(t - 1e-6) / 0.5e-6)) for t in x]
     vrect = [min(vrect_peak * t / 0.5e-6, vrect_peak - 0.2 * min(1.0, (t - 0.5e-6) / 1e-6)) if t > 0.5e-6 else vrect_peak * t / 0.5e-6 for t in x]
     vlogic = [max(0.0, value - vlogic_lag) for value in vout]
-    write_table(path, x, [vout, vrect, vlogic])
+    write_table(path, x, [vout, vrect, vlogic, [0.0] * len(x)])
 
 
 def test_peaks_of_every_rail(tmp_path):
@@ -345,4 +345,57 @@ def test_unsettled_start_without_peaks_option_fails(tmp_path):
 def test_start_that_never_reaches_the_band_fails(tmp_path):
     overshoot_table(tmp_path / "startup.txt", 1.0, 1.0)
     code, _ = run("post_startup.py", tmp_path, "--peaks")
+    assert code != 0
+
+
+# cold start judged where it ends
+def low_start_table(path, vout_end, keep_at=None, stop=20e-6):
+    import math
+
+    # VOUT rises toward vout_end; the kept ramp starts at the keep and rises at 1 V/us
+    x = times(2001, stop)
+    vout = [vout_end * (1 - math.exp(-t / 2e-6)) for t in x]
+    vrect = [value + 0.1 for value in vout]
+    vlogic = [max(0.0, value - 0.05) for value in vout]
+    kept = [0.0 if keep_at is None or t < keep_at else (t - keep_at) / 1e-6 for t in x]
+    write_table(path, x, [vout, vrect, vlogic, kept])
+
+
+def test_end_of_a_start_that_keeps_a_frame(tmp_path):
+    low_start_table(tmp_path / "startup.txt", 1.2, keep_at=17e-6, stop=18e-6)
+    code, figures = run("post_startup.py", tmp_path, "--end")
+    assert code == 0
+    assert figures["vout_end"] == [pytest.approx(1.2, abs=2e-3)]
+    assert figures["vrect_end"] == [pytest.approx(1.3, abs=2e-3)]
+    assert figures["vlogic_end"] == [pytest.approx(1.15, abs=2e-3)]
+    assert figures["frame_kept"] == [1]
+    assert figures["keep_us"] == [pytest.approx(17.0, abs=0.02)]
+
+
+def test_later_keep_reads_later(tmp_path):
+    low_start_table(tmp_path / "startup.txt", 1.2, keep_at=12e-6, stop=18e-6)
+    _, figures = run("post_startup.py", tmp_path, "--end")
+    assert figures["keep_us"] == [pytest.approx(12.0, abs=0.02)]
+
+
+def test_stalled_start_prints_its_end_without_a_keep(tmp_path):
+    # stalls under the system's 1.0 V, so no bias and no frame ever come: printed, not an error
+    low_start_table(tmp_path / "startup.txt", 0.95, stop=30e-6)
+    code, figures = run("post_startup.py", tmp_path, "--end")
+    assert code == 0
+    assert figures["vout_end"] == [pytest.approx(0.95, abs=2e-3)]
+    assert figures["frame_kept"] == [0]
+    assert "keep_us" not in figures
+
+
+def test_end_of_a_garbled_start_fails(tmp_path):
+    (tmp_path / "startup.txt").write_text("0 0.1 0 0.2 0 nan 0 0\n")
+    code, _ = run("post_startup.py", tmp_path, "--end")
+    assert code != 0
+
+
+def test_end_of_a_start_without_the_kept_column_fails(tmp_path):
+    x = times(11, 1e-6)
+    write_table(tmp_path / "startup.txt", x, [[1.0] * 11, [1.1] * 11, [1.0] * 11])
+    code, _ = run("post_startup.py", tmp_path, "--end")
     assert code != 0

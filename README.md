@@ -77,6 +77,8 @@ Configuration `rect_core`:
 
 <!-- end of generated results -->
 
+The whole bench, which gives vout_reg, main_typ, vout_sens, sens_m15 and the pick rows, starts with VRECT, both halves and VLOGIC charged and the bias on, so its figures hold from a start with the halves charged. After a cold start the first join from empty halves takes VOUT below the band (0.85 V at -12 dBm, 2 uA and tt, start_low), so main_typ and vout_sens are failing there, as sens_cold and the first_join entry of `signoff/pending` show. The -15 dBm figure of sens_m15 also comes from a charged start. A cold start at -15 dBm has not been run, and one at -12 dBm keeps its first frame only after that first join.
+
 Rows not yet met, and parts not yet built, are listed in `signoff/pending` with their reason and best figure, and `make check` prints the list.
 
 `make crossings RUN="..."` runs each block's shortest bench at slow and cold and at fast and hot at the lowest VRECT, and with the passives' corner crossed against the devices', and writes doc/crossings.rst. The runs recorded there were made on commit e85234d, whose LDO and clamp changes are not in the landed circuit (see the design notes).
@@ -90,7 +92,7 @@ You need the tools of the machine image: ngspice 45 with the kit's OSDI models, 
     make sim      # the whole circuit at -6 dBm, typical: VOUT, the kept configuration and the efficiency
     make check    # the project's tests, then `signoff run` on every configuration in signoff/
 
-`make check` builds everything from source first: the Python environment, the controller's d_cosim library (Verilator through ngspice's vlnggen), its netlist of kit cells (Yosys), the drawn core's GDS (KLayout PCells placed by gdstk) and its extracted netlist. `.ci/run` runs `make check`. Other targets are `make layout`, `make layout-plot`, `make readme RUN="..."` (the two generated tables of this page from the sign-off run in build/signoff), `make crossings` (the runs outside CI), `make gmid` (gm/ID tables of the four kit MOS devices at the three corners, in build/gmid), `make logic-bench`, `make reset-test` and `make flow`.
+`make check` builds everything from source first: the Python environment, the controller's d_cosim library (Verilator through ngspice's vlnggen), its netlist of kit cells (Yosys), the drawn core's GDS (KLayout PCells placed by gdstk) and its extracted netlist. `.ci/run` runs `make check`. Other targets are `make layout`, `make layout-plot`, `make readme RUN="..."` (the two generated tables of this page from the sign-off run in build/signoff), `make crossings` (the runs outside CI), `make start-low-corners` (the -12 dBm cold start at ss_cold and ff_hot), `make gmid` (gm/ID tables of the four kit MOS devices at the three corners, in build/gmid), `make logic-bench`, `make reset-test` and `make flow`.
 
 The gm/ID tables come from scripts/gmid.py, which sweeps ngspice itself. pygmid was not tried.
 
@@ -98,9 +100,9 @@ The gm/ID tables come from scripts/gmid.py, which sweeps ngspice itself. pygmid 
 
 `signoff` is the project's sign-off tool. It runs the benches at the corners of the locked limits and judges every figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One cold-start deck, benches/startup.sp, serves two benches: startup at -10 dBm, and clamp at 0 and +3 dBm. Every node starts at 0 V, and VREF and IBIAS stay absent until VOUT passes 1.0 V. The deck prints the peaks of VOUT, VRECT and VLOGIC whether or not VOUT settles, the largest reverse voltage of any section diode and the largest voltage across any thin-oxide device. The brown-out deck takes the RF away for 4.5 us under 10 uA and prints the time for VOUT to return within 5 % of 1.2 V.
+The cold-start decks share benches/lib/cold_start.sp. benches/startup.sp serves two benches, startup at -10 dBm into 10 uA and clamp at 0 and +3 dBm, for 6 us. benches/start_low.sp is the -12 dBm start into 2 uA, run until 1 us after the first frame's keep (45 us at the latest), and its row sens_cold has a configuration of its own, signoff/cold_start.toml, so that CI starts its single 35-minute run beside the macro's runs. CI runs it at tt, and `make start-low-corners` runs it at ss_cold and ff_hot. Every node starts at 0 V, and VREF and IBIAS stay absent until VOUT passes 1.0 V. The decks print the peaks of VOUT, VRECT and VLOGIC whether or not VOUT settles, the largest reverse voltage of any section diode and the largest voltage across any thin-oxide device. The brown-out deck takes the RF away for 4.5 us under 10 uA and prints the time for VOUT to return within 5 % of 1.2 V.
 
-The locked limits are `signoff/jamrect.limits.toml` and `signoff/rect_core.limits.toml`. `signoff/jamrect.toml` adds the benches, the cells and the project's own rows for the whole macro, and `signoff/rect_core.toml` signs off the drawn core with DRC, LVS, extraction and its own row.
+The locked limits are `signoff/jamrect.limits.toml` and `signoff/rect_core.limits.toml`. `signoff/jamrect.toml` adds the benches and the project's own rows for the whole macro, `signoff/jamrect.cells.toml` lists the cells that it and `signoff/cold_start.toml` share, and `signoff/rect_core.toml` signs off the drawn core with DRC, LVS, extraction and its own row.
 
 ## Layout of the repository
 
