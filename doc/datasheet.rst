@@ -61,7 +61,7 @@ Operation
 
 At power-up every node is at 0 V and the system's VREF and IBIAS are absent. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent, both halves are held apart, and the LDO's pass device is fully on, so VOUT follows VRECT. One shunt clamp, which needs no bias, holds VRECT at its start level of about 1.15 V while IBIAS is absent, so VOUT cannot pass it. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. VREF releases the LDO's gate, and about 1 us after IBIAS arrives the clamp moves to its operating level, about 1.45 V in 2 stages and 1.50 V in 4 stages. The halves then join VRECT, and the first frame starts when the guard reports both halves ready. The same path restarts the macro after a brown-out, because losing IBIAS returns the rectifier to 2 stages.
 
-The halves start that first join empty, and the join takes VOUT below the band. At -12 dBm into 2 uA and tt, VRECT falls from 1.48 V to about 1.0 V and VOUT to 0.85 V, and the first frame keeps about 32 us after power-up. After a cold start, main_typ and vout_sens are therefore failing, although the whole bench, which starts with the halves charged, meets them.
+The halves start that first join empty, and the join takes VOUT below the band. At -12 dBm into 2 uA and tt, VRECT falls from 1.48 V to about 1.0 V and VOUT to 0.85 V, and the first frame keeps about 32 us after power-up. After a cold start, main_typ and vout_sens are therefore failing, although the whole bench, which starts with the halves charged, meets them. A cold start at -10 dBm has not been run here through its first join.
 
 Between frames a bias-free sag latch sets 2 stages when VRECT falls while in 4 stages. It never acts under FORCE, and it is cleared at the start of every frame and by an abort. The configuration follows, in this order of priority, the start-up rule, the sag latch, the controller and FORCE.
 
@@ -117,7 +117,7 @@ A change of EN, FORCE or ready takes effect at the third rising clock edge after
 Characteristics
 ---------------
 
-These figures come from transistors, with the rectifier core as its extracted layout and every other block as its schematic, at the corners tt, ss_cold and ff_hot unless named. Unless a row names another run, they come from `signoff sim` runs of the present circuits, made before the commit that added the sens_cold row; the -12 dBm cold-start rows come from start_low runs made before the hold of the floor's node fl (xmfz) was added. Rows marked as an earlier circuit come from a run whose LDO and clamp have since changed. The README holds the full table of rows from the latest sign-off run.
+These figures come from transistors, with the rectifier core as its extracted layout and every other block as its schematic, at the corners tt, ss_cold and ff_hot unless named. They come from the sign-off run that CI made on commit a2a155c, whose circuits are those of this datasheet, except the -12 dBm cold start at ss_cold and ff_hot, which comes from start_low runs made before the hold of the floor's node fl (xmfz) was added. The VOUT rows over the join and the frame come from the whole bench, which starts with the halves charged; after a cold start see Operation. The README holds the full table of rows from that run.
 
 .. list-table::
    :header-rows: 1
@@ -127,28 +127,28 @@ These figures come from transistors, with the rectifier core as its extracted la
      - Value
    * - VOUT over the join and the frame
      - -10 dBm, 10 uA, tt, halves charged at the start
-     - 1.192 to 1.216 V, earlier circuit (sign-off run of commit 46b535b)
+     - 1.192 to 1.223 V
    * - VOUT over the join and the frame
      - -12 dBm, 2 uA, every corner, halves charged at the start
-     - 1.183 to 1.256 V, earlier circuit (sign-off run of commit 46b535b)
+     - 1.191 to 1.232 V
    * - VOUT over the join and the frame
      - -10 and 0 dBm, 2 and 10 uA, every corner, halves charged at the start
-     - 0.653 to 1.473 V, earlier circuit (sign-off run of commit 46b535b): 7 of 12 points left the band
+     - 1.127 to 1.233 V: 4 of 12 points leave the band, at 0 dBm at tt and ss_cold (see signoff/pending)
    * - VOUT 1 us after the first frame's keep
      - -12 dBm, 2 uA, cold start, tt
-     - 1.049 V (first keep at 32.3 us; the first join takes VOUT to 0.85 V)
+     - 1.050 V (first keep at 32.3 us; the first join takes VOUT to 0.85 V)
    * - VOUT passes 1.0 V
      - -12 dBm, 2 uA, cold start
      - 3.6 us at tt, 4.0 us at ss_cold, 2.7 us at ff_hot
    * - kept configuration
      - -12 dBm, 2 uA
-     - 2 stages at tt and ff_hot, 4 stages at ss_cold, earlier circuit (sign-off run of commit 46b535b)
+     - 4 stages at tt and ff_hot, 2 stages at ss_cold
    * - kept configuration
      - 0 dBm, 120 uA, started in 4 stages
-     - 2 stages at tt and ss_cold, 4 stages at ff_hot, earlier circuit (sign-off run of commit 46b535b)
+     - 4 stages at every corner, and VOUT falls to 0.37 to 0.68 V after the join
    * - efficiency at the most power in regulation
      - -6 dBm, VOUT held at 1.18 V, tt
-     - 29.4 % in 2 stages (62.5 uA), 16.3 % in 4 stages (34.7 uA), earlier circuit (sign-off run of commit 46b535b)
+     - 29.1 % in 2 stages (61.9 uA), 16.1 % in 4 stages (34.3 uA)
    * - cold start to within 5 %
      - -10 dBm, 20 pF, 10 uA
      - 5.08 us at tt; at ss_cold and ff_hot VOUT is still at 1.092 and 1.133 V after 6 us
@@ -166,7 +166,7 @@ These figures come from transistors, with the rectifier core as its extracted la
      - 58.5 to 150.4 degrees
    * - peak VRECT
      - +3 dBm, cold start, no load
-     - 1.473 V at tt, 1.429 V at ss_cold, 1.455 V at ff_hot
+     - 1.472 V at tt, 1.429 V at ss_cold, 1.455 V at ff_hot
    * - peak VOUT
      - 0 and +3 dBm, cold start
      - 1.298 V at tt and 0 dBm, 1.152 to 1.202 V at the other points
@@ -187,10 +187,10 @@ These figures come from transistors, with the rectifier core as its extracted la
      - 0.007 to 65 nA
    * - drawn core
      - extracted, tt, -6 dBm into 24 kohm and 80 pF
-     - 1.491 V; 31822 um2; 673 fF of wiring and well junctions (sign-off run of commit 46b535b, same core)
+     - 1.491 V; 31822 um2; 673 fF of wiring and well junctions (the well and wiring figure from the sign-off run of commit 46b535b, same core)
    * - logic timing
      - routed, slow and fast Liberty, 5 % derate
-     - setup slack 19.2 ns, hold slack 0.115 ns, no route or design-rule violation (sign-off run of commit 46b535b, same logic)
+     - setup slack 19.2 ns, hold slack 0.115 ns, no route or design-rule violation
 
 The Verilog-A model does not exist yet, so the efficiency over Pav and the model rows have no figure.
 
