@@ -64,6 +64,6 @@ crossings: all
 	signoff run crossings/crossings.toml || [ $$? -eq 1 ]
 	$(PYTHON) scripts/corner_table.py --run "$(RUN)" --crossings build/signoff/crossings/spec/table.md
 
-# the -12 dBm cold start at the corners that CI leaves out; results in the README
+# the -12 dBm cold start at the corners that CI leaves out; results in the design notes
 start-low-corners: all
 	signoff sim signoff/cold_start.toml start_low --corner ss_cold,ff_hot -j 2 --out build/signoff/start_low_corners
