@@ -354,3 +354,5 @@ The first frame's keep comes late at this power. At tt the halves join from empt
 A floor a quarter of that size was tried to cut the dropout current further: a copy of four devices in series, a 250 nA sink and a 16-times output onto pd. It drew 3.5 uA in dropout at ss_cold, but its fl node discharged slowly, so as VREF arrived in a +3 dBm cold start the floor lifted the gate to 0.75 V at VRECT 1.1 V. VOUT fell below 1.0 V, the bias went, and VOUT cycled between 0.6 and 1.1 V for the rest of the run (clamp, tt, +3 dBm, extracted core). At ff_hot and 0 dBm its VOUT peaked at 1.139 V, under the band, so the clamp deck gave no overshoot figure there. It is not in.
 
 The sign-off run of commit a2a155c, which holds this change, found the whole bench's two ss_cold points at 0 dBm at 1.127 and 1.134 V, under the band, where the pending list before it gave 1.145 V or more for every point but three. There, as at tt, VRECT rises to 2.0 V through the clamp's level and the LDO undershoots after it. The same run met the least-VLOGIC row (1.128 to 1.194 V) for the first time, because the ss_cold point at -10 dBm and 10 uA now finds its operating point. It also gave 5.08 us for the cold start at tt, against 5.44 us, and 1.298 V for the 0 dBm peak at tt, against 1.294 V (startup and clamp, extracted core).
+
+`make start-low-corners` on commit 24cdccd, with the hold of fl in: at ff_hot VOUT passes 1.0 V at 2.66 us, the frame keeps at 13.1 us and VOUT is 1.190 V 1 us later (start_low, ff_hot, extracted core).
