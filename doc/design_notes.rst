@@ -355,4 +355,4 @@ A floor a quarter of that size was tried to cut the dropout current further: a c
 
 The sign-off run of commit a2a155c, which holds this change, found the whole bench's two ss_cold points at 0 dBm at 1.127 and 1.134 V, under the band, where the pending list before it gave 1.145 V or more for every point but three. There, as at tt, VRECT rises to 2.0 V through the clamp's level and the LDO undershoots after it. The same run met the least-VLOGIC row (1.128 to 1.194 V) for the first time, because the ss_cold point at -10 dBm and 10 uA now finds its operating point. It also gave 5.08 us for the cold start at tt, against 5.44 us, and 1.298 V for the 0 dBm peak at tt, against 1.294 V (startup and clamp, extracted core).
 
-`make start-low-corners` on commit 24cdccd, with the hold of fl in: at ff_hot VOUT passes 1.0 V at 2.66 us, the frame keeps at 13.1 us and VOUT is 1.190 V 1 us later (start_low, ff_hot, extracted core).
+`make start-low-corners` on commit 24cdccd, with the hold of fl in: at ff_hot VOUT passes 1.0 V at 2.66 us, the frame keeps at 13.1 us and VOUT is 1.190 V 1 us later (start_low, ff_hot, extracted core). At ss_cold VOUT passes 1.0 V at 4.04 us, but no frame has kept a configuration by the run's end at 45 us, where VOUT is 1.202 V (start_low, ss_cold), so that corner gives no figure of the row.
