@@ -61,7 +61,7 @@ Operation
 
 At power-up every node is at 0 V and the system's VREF and IBIAS are absent. The rectifier runs in 2 stages while the logic is in reset or IBIAS is absent, both halves are held apart, and the LDO's pass device is fully on, so VOUT follows VRECT. One shunt clamp, which needs no bias, holds VRECT at its start level of about 1.15 V while IBIAS is absent, so VOUT cannot pass it. Once VOUT passes 1.0 V you bring up VREF, IBIAS and then RST_N. VREF releases the LDO's gate, and about 1 us after IBIAS arrives the clamp moves to its operating level, about 1.45 V in 2 stages and 1.50 V in 4 stages. The halves then join VRECT, and the first frame starts when the guard reports both halves ready. The same path restarts the macro after a brown-out, because losing IBIAS returns the rectifier to 2 stages.
 
-The halves start that first join empty, and the join takes VOUT below the band. At -12 dBm into 2 uA and tt, VRECT falls from 1.48 V to about 1.0 V and VOUT to 0.85 V, and the first frame keeps about 32 us after power-up. After a cold start, main_typ and vout_sens are therefore failing, although the whole bench, which starts with the halves charged, meets them. A cold start at -10 dBm has not been run here through its first join.
+The halves start that first join empty, and the join takes VOUT below the band. At -12 dBm into 2 uA and tt, VRECT falls from 1.48 V to about 1.0 V and VOUT to 0.85 V, and the first frame keeps about 32 us after power-up. After a cold start, main_typ and vout_sens are therefore failing, although the whole bench, which starts with the halves charged, meets them. A cold start at -10 dBm into 10 uA is failing too: at tt and ff_hot its first join takes VOUT below the band. At ss_cold, 4 stages keep VRECT under the join level after a cold start, so the halves never join and no frame runs. At -12 dBm VOUT still regulates, but at -10 dBm into 10 uA it stays below the band. A cold start at -15 dBm into 2 uA is failing: VOUT stays under 1.0 V, so the bias never comes.
 
 Between frames a bias-free sag latch sets 2 stages when VRECT falls while in 4 stages. It never acts under FORCE, and it is cleared at the start of every frame and by an abort. The configuration follows, in this order of priority, the start-up rule, the sag latch, the controller and FORCE.
 

@@ -391,3 +391,8 @@ Findings on the landed circuit
      - Each figure now says how it was started, or which circuit and run it comes from.
      - README, datasheet
      - done
+   * - The documents called cold starts at -15 and -10 dBm not run, and said only that no frame kept by 45 us at ss_cold.
+     - moderate
+     - Both are failing; at ss_cold the halves never join.
+     - README, datasheet, signoff/pending
+     - done

@@ -85,7 +85,7 @@ Configuration `rect_core`:
 
 <!-- end of generated results -->
 
-The whole bench, which gives vout_reg, main_typ, vout_sens, sens_m15 and the pick rows, starts with VRECT, both halves and VLOGIC charged and the bias on, so its figures hold from a start with the halves charged. After a cold start the first join from empty halves takes VOUT below the band (0.85 V at -12 dBm, 2 uA and tt, start_low), so main_typ and vout_sens are failing there, as sens_cold and the first_join entry of `signoff/pending` show. A cold start at -10 dBm has not been run through its first join. The -15 dBm figure of sens_m15 also comes from a charged start. A cold start at -15 dBm has not been run, and one at -12 dBm keeps its first frame only after that first join.
+The whole bench, which gives vout_reg, main_typ, vout_sens, sens_m15 and the pick rows, starts with VRECT, both halves and VLOGIC charged and the bias on, so its figures hold from a start with the halves charged. After a cold start the first join from empty halves takes VOUT below the band (0.85 V at -12 dBm, 2 uA and tt, start_low), so main_typ and vout_sens are failing there, as sens_cold and the first_join entry of `signoff/pending` show. A cold start at -10 dBm is failing: at tt and ff_hot its first join takes VOUT below the band. At ss_cold, 4 stages keep VRECT under the join level after a cold start, so the halves never join and no frame runs. At -12 dBm VOUT still regulates, but at -10 dBm into 10 uA it stays below the band. The -15 dBm figure of sens_m15 also comes from a charged start. A cold start at -15 dBm is failing: VOUT stays under 1.0 V, so the bias never comes. At tt and ff_hot a cold start at -12 dBm keeps its first frame only after that first join.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending` with their reason and best figure, and `make check` prints the list.
 
