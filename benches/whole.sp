@@ -21,15 +21,16 @@ jamrect whole circuit with its controller
 .param start_par={abs(pav+12) < 0.5 ? 1 : 0}
 
 * first edge of the join, and the latest end of the run
-* The guard reports ready up to 5 us after the join, so the configuration is kept about
-* 10 to 11 us after it (whole, tt, -12 dBm, 2 uA and ss_cold, -10 dBm, 10 uA). The run
-* stops 1 us after the keep (see the end of the frame below), and at t_stop at the latest.
+* Ready passes two flops, so the frame starts at the third edge after it and the keep
+* comes five edges later: 8 us after the join when the guard reports ready within 1 us of
+* it, 9 us when within 2 us. The run stops 1 us after the keep (see the end of the frame
+* below), and at t_stop at the latest, which leaves room for ready up to 2 us after the join.
 * FORCE is sampled at 0.3 us and reaches the state machine through two flops, so it is
 * still taken at the edge where the controller leaves reset (2.3 us); the join follows at
 * the next edge.
 .param t_force={start_par ? 0.35u : 0}
 .param t_join={start_par ? 3.25u : 2.25u}
-.param t_stop={t_join+12.5u}
+.param t_stop={t_join+10.5u}
 .csparam t_stop={t_stop}
 
 * VRECT starts 50 to 60 mV under the clamp's lowest level of the starting configuration

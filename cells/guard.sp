@@ -6,25 +6,32 @@ XEP enable_n enable_h vrect vrect sg13_hv_pmos w=0.3u l=0.45u
 XEN enable_n enable_h vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * bias, square law in VRECT, about 20 nA at 1.45 V
-XBP bias enable_n vrect vrect sg13_hv_pmos w=0.3u l=200u       ; long channel sets the current without a resistor
+* The bias and the reference branch stay on while disabled, so the guard answers within
+* about 0.6 us of its enable; switched with the enable, they took 2 to over 6 us to come up
+* at 20 nA, longer than a 2 us trial.
+XBP bias vss vrect vrect sg13_hv_pmos w=0.3u l=200u             ; long channel sets the current without a resistor
 XBN bias bias vss vss sg13_hv_nmos w=1u l=4u
-XBD bias enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u          ; holds the mirrors off while disabled
 
 * reference branch, common-gate level near VRECT
 XR1 gate gate vrect vrect sg13_hv_pmos w=2u l=1u ng=2          ; 6.7x the abort device, with the 2.2x sink gives 0.1 V
 XRN gate bias vss vss sg13_hv_nmos w=1u l=4u
 
+* sense switches: the halves reach the sense devices only while enabled, so the sense
+* branches draw nothing from the halves while disabled
+XSA sw_a enable_n half_a half_a sg13_hv_pmos w=1u l=0.45u       ; under 1 mV at the 0.2 uA of a tripped branch at 2.5 V
+XSB sw_b enable_n half_b half_b sg13_hv_pmos w=1u l=0.45u
+
 * abort: either half more than 0.1 V above VRECT
-XAA trip gate half_a half_a sg13_hv_pmos w=0.3u l=1u           ; own well on the half, so it never forward-biases
-XAB trip gate half_b half_b sg13_hv_pmos w=0.3u l=1u
+XAA trip gate sw_a half_a sg13_hv_pmos w=0.3u l=1u           ; own well on the half, so it never forward-biases
+XAB trip gate sw_b half_b sg13_hv_pmos w=0.3u l=1u
 XAN trip bias vss vss sg13_hv_nmos w=2.2u l=4u                 ; 2.2x the reference current, trims the abort offset
 XAD trip enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * ready: each half less than 0.1 V below VRECT
-XFA fine_a gate half_a half_a sg13_hv_pmos w=8u l=1u ng=4       ; 4x the reference device against a 1/5 sink
+XFA fine_a gate sw_a half_a sg13_hv_pmos w=8u l=1u ng=4       ; 4x the reference device against a 1/5 sink
 XFAN fine_a bias vss vss sg13_hv_nmos w=1u l=20u               ; 1/5 of the reference current
 XFAD fine_a enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u
-XFB fine_b gate half_b half_b sg13_hv_pmos w=8u l=1u ng=4
+XFB fine_b gate sw_b half_b sg13_hv_pmos w=8u l=1u ng=4
 XFBN fine_b bias vss vss sg13_hv_nmos w=1u l=20u
 XFBD fine_b enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u
 

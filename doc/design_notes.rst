@@ -356,3 +356,10 @@ A floor a quarter of that size was tried to cut the dropout current further: a c
 The sign-off run of commit a2a155c, which holds this change, found the whole bench's two ss_cold points at 0 dBm at 1.127 and 1.134 V, under the band, where the pending list before it gave 1.145 V or more for every point but three. There, as at tt, VRECT rises to 2.0 V through the clamp's level and the LDO undershoots after it. The same run met the least-VLOGIC row (1.128 to 1.194 V) for the first time, because the ss_cold point at -10 dBm and 10 uA now finds its operating point. It also gave 5.08 us for the cold start at tt, against 5.44 us, and 1.298 V for the 0 dBm peak at tt, against 1.294 V (startup and clamp, extracted core).
 
 `make start-low-corners` on commit 24cdccd, with the hold of fl in: at ff_hot VOUT passes 1.0 V at 2.66 us, the frame keeps at 13.1 us and VOUT is 1.190 V 1 us later (start_low, ff_hot, extracted core). At ss_cold VOUT passes 1.0 V at 4.04 us, but no frame has kept a configuration by the run's end at 45 us, where VOUT is 1.202 V (start_low, ss_cold), so that corner gives no figure of the row.
+
+Guard start-up
+--------------
+
+The guard took 2 to over 6 us to answer after its enable. Its bias device, 200 um long, was switched by its gate, whose fall pulled the bias node to -0.41 V, and the 20 nA that it then gave recharged the mirror gates and the reference branch from there. With both halves at VRECT, ready rose 5.4 us after the enable at VRECT 1.6 V and tt, and not within 6 us at 1.3 V at any corner or at 1.6 V at ss_cold (hand decks of the guard alone, enable stepped, VRECT 1.3, 1.6 and 2.5 V, tt, ss_cold and ff_hot). A trial lasts 2 us, so in a frame started with the guard off no abort could come in time, and in the whole bench ready came 3.9 us after the join (whole, tt, -10 dBm, 2 uA, sign-off run of commit b87dfd8). A capacitor of up to 200 fF from the enable onto the bias node still left 1 to 4 us.
+
+The bias and the reference branch now stay on, about 31 nA at VRECT 1.45 V, and a switch under each half's sense devices, open while disabled, keeps them from drawing on the halves. Ready then comes 0.17 to 0.64 us after the enable with both halves at VRECT, never with one half 0.2 V under it, and the abort output stays low through the enable (same hand decks). The guard bench gives the same thresholds and response as before: abort at 77 to 115 mV, ready at 85 to 133 mV and an abort in 159 to 240 ns (guard, tt, ss_cold and ff_hot, schematic). The whole bench's latest end moves from 12.5 to 10.5 us after the join, since the keep now comes 8 to 9 us after it.
