@@ -84,12 +84,17 @@ rdown down 0 1T
 * it starts clear, as a cold start leaves it. In 4 stages the core's inner nodes lie
 * between reverse-biased diodes whose leakage is in the fA range at ss_cold, and the
 * operating point fails there, so they start on the steps of the starting configuration.
+* The guard's bias and reference branch, on at nA, start from node sets near their tt levels
+* (0.43 to 0.65 V and 0.7 to 1.0 V at the three corners): without them the operating point
+* failed at two of the tt points and at two of the ss_cold points, and ngspice started the
+* transient from 0 V.
 .param core_base={start_par ? 0 : vrect_guess/2}
 .param core_step={start_par ? vrect_guess/4 : vrect_guess/8}
 .ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess} v(xdut.sag)=0
 + v(xdut.xcore.xa_pump1)={core_step} v(xdut.xcore.xa_mid)={2*core_step} v(xdut.xcore.xa_pump2)={3*core_step} v(xdut.xcore.a_out)={4*core_step}
 + v(xdut.xcore.b_in)={core_base} v(xdut.xcore.xb_pump1)={core_base+core_step} v(xdut.xcore.xb_mid)={core_base+2*core_step} v(xdut.xcore.xb_pump2)={core_base+3*core_step}
 .nodeset v(vout)=1.2 v(xdut.xldo.gate)={vrect_guess-0.9} v(xdut.xldo.pwell)={vrect_guess}
++ v(xdut.xguard.bias)=0.54 v(xdut.xguard.gate)={vrect_guess-0.55}
 .save v(vout) v(vrect) v(vlogic) v(xdut.parallel_h) v(mark_join) v(mark_stop) v(kept) v(down)
 .save v(xdut.half_a) v(xdut.half_b) v(xdut.sag) v(xdut.series_h) v(hold_a) v(hold_b) v(strobe) v(decision) v(abort) v(ready) v(parallel) v(xdut.crest) v(xdut.trip)
 

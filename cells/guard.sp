@@ -20,6 +20,8 @@ XRN gate bias vss vss sg13_hv_nmos w=1u l=4u
 * branches draw nothing from the halves while disabled
 XSA sw_a enable_n half_a half_a sg13_hv_pmos w=1u l=0.45u       ; under 1 mV at the 0.2 uA of a tripped branch at 2.5 V
 XSB sw_b enable_n half_b half_b sg13_hv_pmos w=1u l=0.45u
+XSAD sw_a enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u          ; holds the switched node at ground while disabled,
+XSBD sw_b enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u          ; which the operating point needs at ss_cold
 
 * abort: either half more than 0.1 V above VRECT
 XAA trip gate sw_a half_a sg13_hv_pmos w=0.3u l=1u           ; own well on the half, so it never forward-biases

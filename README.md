@@ -1,6 +1,6 @@
 # jamrect
 
-jamrect is an 868 MHz RF-to-DC harvester macro on IHP SG13G2. It takes power from a 50 ohm antenna through a pi matching network and regulates 1.2 V into the buffer capacitor of a battery-less microcontroller, from an available power of -12 dBm upward. The rectifier is two identical 2-stage Dickson sections that switches place in series (4 stages, low power) or in parallel (2 stages, high power). A small controller tries both configurations at power-up and every 64 cycles of the 1 MHz clock, and keeps the one that delivered more charge.
+jamrect is an 868 MHz RF-to-DC harvester macro on IHP SG13G2. It takes power from a 50 ohm antenna through a pi matching network and regulates 1.2 V into the buffer capacitor of a battery-less microcontroller. The specification asks for regulation from an available power of -12 dBm upward; the results below say which rows the circuit meets now, and from what start. The rectifier is two identical 2-stage Dickson sections that switches place in series (4 stages, low power) or in parallel (2 stages, high power). A small controller tries both configurations at power-up and every 64 cycles of the 1 MHz clock, and keeps the one that delivered more charge.
 
 ```
  antenna  C_M   L_M (Q 35)  bond   pad
