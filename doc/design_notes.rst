@@ -362,6 +362,6 @@ Guard start-up
 
 The guard took 2 to over 6 us to answer after its enable. Its bias device, 200 um long, was switched by its gate, whose fall pulled the bias node to -0.41 V, and the 20 nA that it then gave recharged the mirror gates and the reference branch from there. With both halves at VRECT, ready rose 5.4 us after the enable at VRECT 1.6 V and tt, and not within 6 us at 1.3 V at any corner or at 1.6 V at ss_cold (hand decks of the guard alone, enable stepped, VRECT 1.3, 1.6 and 2.5 V, tt, ss_cold and ff_hot). A trial lasts 2 us, so in a frame started with the guard off no abort could come in time, and in the whole bench ready came 3.9 us after the join (whole, tt, -10 dBm, 2 uA, sign-off run of commit b87dfd8). A capacitor of up to 200 fF from the enable onto the bias node still left 1 to 4 us.
 
-The bias and the reference branch now stay on, about 31 nA at VRECT 1.45 V, and a switch under each half's sense devices, open while disabled, keeps them from drawing on the halves. Ready then comes 0.17 to 0.64 us after the enable with both halves at VRECT, never with one half 0.2 V under it, and the abort output stays low through the enable (same hand decks). The guard bench gives the same thresholds and response as before: abort at 77 to 115 mV, ready at 85 to 133 mV and an abort in 159 to 240 ns (guard, tt, ss_cold and ff_hot, schematic). The guard bench now also steps the enable at VRECT 1.45 V: ready comes 202 to 352 ns after it, an abort with half A 0.15 V high 374 to 710 ns after it, and the abort output stays under 0.2 mV with both halves at VRECT (guard, tt, ss_cold and ff_hot, schematic), which the rows guard_start, guard_ready_start and guard_quiet hold. With ready within 1 us of the join the controller keeps at the eighth edge after it, so the whole bench's latest end moves from 12.5 to 10.5 us after the join.
+The bias and the reference branch now stay on, about 31 nA at VRECT 1.45 V, and a switch under each half's sense devices, open while disabled, keeps them from drawing on the halves. In that form, before the pull-downs below, ready came 0.17 to 0.64 us after the enable with both halves at VRECT, never with one half 0.2 V under it, and the abort output stayed low through the enable (same hand decks). The guard bench gives the same thresholds and response as before: abort at 77 to 115 mV, ready at 85 to 133 mV and an abort in 159 to 240 ns (guard, tt, ss_cold and ff_hot, schematic). The guard bench now also steps the enable at VRECT 1.45 V, and the rows guard_start, guard_ready_start and guard_quiet hold what it gives. With ready within 1 us of the join the controller keeps at the eighth edge after it, so the whole bench's latest end moves from 12.5 to 10.5 us after the join.
 
-The first sign-off run with this guard lost its operating point at ss_cold, 2 uA, -10 and 0 dBm: every stepping method failed, ngspice started the transient from 0 V, the sag latch set and VLOGIC read 0.31 V and 35 uV (whole, partial CI run of commit 9dce95e, stopped). The switched nodes under the sense devices floated while disabled. A pull-down on each, gated by the enable, then cured those points but lost the operating point at tt, 10 uA, -10 and 0 dBm. With node sets on the guard's bias and reference nodes as well, the operating point converges without a fallback at all 21 points of the whole bench, and at the brown-out, startup and eff decks' points (10 ns runs, stopped after the initial solution).
+The first sign-off run with this guard lost its operating point at ss_cold, 2 uA, -10 and 0 dBm: every stepping method failed, ngspice started the transient from 0 V, the sag latch set and VLOGIC read 0.31 V and 35 uV (whole, partial CI run of commit 9dce95e, stopped). The switched nodes under the sense devices floated while disabled. A pull-down on each, gated by the enable, then cured those points but lost the operating point at tt, 10 uA, -10 and 0 dBm. With node sets on the guard's bias and reference nodes as well, the operating point converges without a fallback at all 21 points of the whole bench, and at the brown-out, startup and eff decks' points (10 ns runs, stopped after the initial solution). The pull-downs slow the start, since each switched node now starts at ground: with them, ready comes 393 to 439 ns after the enable, an abort with half A 0.15 V high 478 to 930 ns after it, and the abort output stays under 0.2 mV with both halves at VRECT (guard, tt, ss_cold and ff_hot, schematic, commit 4c9d549); without them the same bench gave 202 to 352 ns and 374 to 710 ns. The abort at ff_hot is within 70 ns of the 1 us row.

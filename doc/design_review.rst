@@ -396,3 +396,8 @@ Findings on the landed circuit
      - Both are failing; at ss_cold the halves never join.
      - README, datasheet, signoff/pending
      - done
+   * - The guard took 2 to over 6 us to answer after its enable, longer than a trial, so a frame that starts it could not abort.
+     - major
+     - Bias and reference stay on; switches keep the sense devices off the halves while disabled.
+     - guard_start, guard_ready_start, guard_quiet (guard)
+     - done
