@@ -117,7 +117,7 @@ A change of EN, FORCE or ready takes effect at the third rising clock edge after
 Characteristics
 ---------------
 
-These figures come from transistors, with the rectifier core as its extracted layout and every other block as its schematic, at the corners tt, ss_cold and ff_hot unless named. They come from the sign-off run that CI made on commit a2a155c, whose circuits are those of this datasheet, except the -12 dBm cold start at ss_cold and ff_hot, which comes from start_low runs made before the hold of the floor's node fl (xmfz) was added. The VOUT rows over the join and the frame come from the whole bench, which starts with the halves charged; after a cold start see Operation. The README holds the full table of rows from that run.
+These figures come from transistors, with the rectifier core as its extracted layout and every other block as its schematic, at the corners tt, ss_cold and ff_hot unless named. They come from the sign-off run that CI made on commit 4c9d549, whose circuits are those of this datasheet, except the -12 dBm cold start at ss_cold and ff_hot, which comes from make start-low-corners on commit 24cdccd, whose guard switched its bias with its enable. The VOUT rows over the join and the frame come from the whole bench, which starts with the halves charged; after a cold start see Operation. The README holds the full table of rows from that run.
 
 .. list-table::
    :header-rows: 1
@@ -127,16 +127,16 @@ These figures come from transistors, with the rectifier core as its extracted la
      - Value
    * - VOUT over the join and the frame
      - -10 dBm, 10 uA, tt, halves charged at the start
-     - 1.192 to 1.223 V
+     - 1.196 to 1.228 V
    * - VOUT over the join and the frame
      - -12 dBm, 2 uA, every corner, halves charged at the start
-     - 1.191 to 1.232 V
+     - 1.191 to 1.233 V
    * - VOUT over the join and the frame
      - -10 and 0 dBm, 2 and 10 uA, every corner, halves charged at the start
      - 1.127 to 1.233 V: 4 of 12 points leave the band, at 0 dBm at tt and ss_cold (see signoff/pending)
    * - VOUT 1 us after the first frame's keep
      - -12 dBm, 2 uA, cold start, tt
-     - 1.050 V (first keep at 32.3 us; the first join takes VOUT to 0.85 V)
+     - 1.049 V (first keep at 32.3 us; the first join takes VOUT to 0.85 V)
    * - VOUT passes 1.0 V
      - -12 dBm, 2 uA, cold start
      - 3.6 us at tt, 4.0 us at ss_cold, 2.7 us at ff_hot
@@ -145,13 +145,13 @@ These figures come from transistors, with the rectifier core as its extracted la
      - 4 stages at tt and ff_hot, 2 stages at ss_cold
    * - kept configuration
      - 0 dBm, 120 uA, started in 4 stages
-     - 4 stages at every corner, and VOUT falls to 0.37 to 0.68 V after the join
+     - 4 stages at every corner, and VOUT falls to 0.37 to 0.51 V after the join
    * - efficiency at the most power in regulation
      - -6 dBm, VOUT held at 1.18 V, tt
      - 29.1 % in 2 stages (61.9 uA), 16.1 % in 4 stages (34.3 uA)
    * - cold start to within 5 %
      - -10 dBm, 20 pF, 10 uA
-     - 5.08 us at tt; at ss_cold and ff_hot VOUT is still at 1.092 and 1.133 V after 6 us
+     - 5.08 us at tt; at ss_cold and ff_hot VOUT is still at 1.091 and 1.133 V after 6 us
    * - LDO phase margin
      - 0 to 250 uA, 20 pF to 1 nF, VRECT 1.45 to 2.4 V
      - 55.2 to 89.5 degrees
@@ -166,19 +166,22 @@ These figures come from transistors, with the rectifier core as its extracted la
      - 58.5 to 150.4 degrees
    * - peak VRECT
      - +3 dBm, cold start, no load
-     - 1.472 V at tt, 1.429 V at ss_cold, 1.455 V at ff_hot
+     - 1.474 V at tt, 1.428 V at ss_cold, 1.455 V at ff_hot
    * - peak VOUT
      - 0 and +3 dBm, cold start
      - 1.298 V at tt and 0 dBm, 1.152 to 1.202 V at the other points
    * - control overhead
      - VRECT 1.3 and 1.4 V, tt
-     - 3.69 and 3.75 uA, of which the logic 1.46 uA
+     - 3.70 and 3.78 uA, of which the logic 1.46 uA
    * - comparator
      - 50 mV at 1.3 and 2.5 V, 30 mismatch samples, tt
      - every decision right
    * - guard abort threshold
      -
-     - 77 to 113 mV
+     - 77 to 115 mV
+   * - guard start
+     - enable stepped at VRECT 1.45 V
+     - ready 393 to 439 ns after it; an abort, with a half 0.15 V high, 478 to 930 ns after it
    * - rejoin of a half 0.1 V low
      -
      - 0.61 to 1.87 us

@@ -365,3 +365,12 @@ The guard took 2 to over 6 us to answer after its enable. Its bias device, 200 u
 The bias and the reference branch now stay on, about 31 nA at VRECT 1.45 V, and a switch under each half's sense devices, open while disabled, keeps them from drawing on the halves. In that form, before the pull-downs below, ready came 0.17 to 0.64 us after the enable with both halves at VRECT, never with one half 0.2 V under it, and the abort output stayed low through the enable (same hand decks). The guard bench gives the same thresholds and response as before: abort at 77 to 115 mV, ready at 85 to 133 mV and an abort in 159 to 240 ns (guard, tt, ss_cold and ff_hot, schematic). The guard bench now also steps the enable at VRECT 1.45 V, and the rows guard_start, guard_ready_start and guard_quiet hold what it gives. With ready within 1 us of the join the controller keeps at the eighth edge after it, so the whole bench's latest end moves from 12.5 to 10.5 us after the join.
 
 The first sign-off run with this guard lost its operating point at ss_cold, 2 uA, -10 and 0 dBm: every stepping method failed, ngspice started the transient from 0 V, the sag latch set and VLOGIC read 0.31 V and 35 uV (whole, partial CI run of commit 9dce95e, stopped). The switched nodes under the sense devices floated while disabled. A pull-down on each, gated by the enable, then cured those points but lost the operating point at tt, 10 uA, -10 and 0 dBm. With node sets on the guard's bias and reference nodes as well, the operating point converges without a fallback at all 21 points of the whole bench, and at the brown-out, startup and eff decks' points (10 ns runs, stopped after the initial solution). The pull-downs slow the start, since each switched node now starts at ground: with them, ready comes 393 to 439 ns after the enable, an abort with half A 0.15 V high 478 to 930 ns after it, and the abort output stays under 0.2 mV with both halves at VRECT (guard, tt, ss_cold and ff_hot, schematic, commit 4c9d549); without them the same bench gave 202 to 352 ns and 374 to 710 ns. The abort at ff_hot is within 70 ns of the 1 us row.
+
+CI time
+-------
+
+The sign-off run of commit b87dfd8 took 148 minutes on 8 cores, past CI's 120-minute time-out, of which the whole bench's 19 runs took 810 CPU-minutes (README's CPU table of that run). Each whole run simulated 14.3 to 15.75 us of carrier.
+
+A time point costs what it costs. Hand copies of the whole run at tt, -10 dBm and 10 uA, stopped at 2.75 us and run four side by side, took 27,560 time points at the 100 ps maximum step, 3.7 Newton iterations each and 3.1 ms of matrix load per iteration; a profile of a 0.4 us run (perf) put 45 % of the time in the kit's PSP103 evaluation and 14 % more in the maths library under it. A looser integration changed the answer: a truncation tolerance of 20 with no maximum step took 2.4 times fewer iterations, but VRECT read 1.02 V at 2.75 us against 1.52 V, and a 130 ps maximum step took 19 % fewer iterations with VRECT 22 mV lower. An absolute tolerance of 1e-10, a voltage tolerance of 1e-5 and KLU each saved 5 % or less. The 100 ps step stays.
+
+A run cannot end much sooner. The controller leaves reset at the second edge after the system's reset, joins at the third, starts the frame at the third edge after ready and keeps five edges later, and the run then needs 1 us for VRECT's slope. The guard reported ready 3.9 us after the join, which the guard's fix (Guard start-up) cut to under 1 us, so every kept configuration now comes 8.06 us after the join and a run lasts 11.3 us, 13.75 us for the -12 dBm points started under FORCE. The sign-off run of commit 4c9d549 then took 118 minutes, 589 of its 966 CPU-minutes in the whole bench (README's CPU table), still twice CI's aim of 60 minutes on this machine. The cold start at -12 dBm keeps its first frame at 32.3 us as before, because there the halves join from empty, and its single run took 83 minutes beside the others.
