@@ -373,4 +373,4 @@ The sign-off run of commit b87dfd8 took 148 minutes on 8 cores, past CI's 120-mi
 
 A time point costs what it costs. Hand copies of the whole run at tt, -10 dBm and 10 uA, stopped at 2.75 us and run four side by side, took 27,560 time points at the 100 ps maximum step, 3.7 Newton iterations each and 3.1 ms of matrix load per iteration; a profile of a 0.4 us run (perf) put 45 % of the time in the kit's PSP103 evaluation and 14 % more in the maths library under it. A looser integration changed the answer: a truncation tolerance of 20 with no maximum step took 2.4 times fewer iterations, but VRECT read 1.02 V at 2.75 us against 1.52 V, and a 130 ps maximum step took 19 % fewer iterations with VRECT 22 mV lower. An absolute tolerance of 1e-10, a voltage tolerance of 1e-5 and KLU each saved 5 % or less. The 100 ps step stays.
 
-A run cannot end much sooner. The controller leaves reset at the second edge after the system's reset, joins at the third, starts the frame at the third edge after ready and keeps five edges later, and the run then needs 1 us for VRECT's slope. The guard reported ready 3.9 us after the join, which the guard's fix (Guard start-up) cut to under 1 us, so every kept configuration now comes 8.06 us after the join and a run lasts 11.3 us, 13.75 us for the -12 dBm points started under FORCE. The sign-off run of commit 4c9d549 then took 118 minutes, 589 of its 966 CPU-minutes in the whole bench (README's CPU table), still twice CI's aim of 60 minutes on this machine. The cold start at -12 dBm keeps its first frame at 32.3 us as before, because there the halves join from empty, and its single run took 83 minutes beside the others.
+A run cannot end much sooner. The controller leaves reset at the second edge after the system's reset, joins at the third, starts the frame at the third edge after ready and keeps five edges later, and the run then needs 1 us for VRECT's slope. The guard reported ready 3.9 us after the join, which the guard's fix (Guard start-up) cut to under 1 us, so every kept configuration now comes 8.06 us after the join and a run lasts 11.3 us, 12.3 us for the -12 dBm points started under FORCE. The sign-off run of commit 4c9d549 then took 118 minutes, 589 of its 966 CPU-minutes in the whole bench (README's CPU table), still twice CI's aim of 60 minutes on this machine. The cold start at -12 dBm keeps its first frame at 32.3 us as before, because there the halves join from empty, and its single run took 83 minutes beside the others.
