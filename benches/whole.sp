@@ -86,8 +86,7 @@ rdown down 0 1T
 * operating point fails there, so they start on the steps of the starting configuration.
 * The guard's bias and reference branch, on at nA, start from node sets near their tt levels
 * (0.43 to 0.65 V and 0.7 to 1.0 V at the three corners): without them the operating point
-* failed at two of the tt points and at two of the ss_cold points, and ngspice started the
-* transient from 0 V.
+* failed at tt, 10 uA, -10 and 0 dBm, and ngspice started the transient from 0 V.
 .param core_base={start_par ? 0 : vrect_guess/2}
 .param core_step={start_par ? vrect_guess/4 : vrect_guess/8}
 .ic v(por)=0 v(vlogic)=1.2 v(vrect)={vrect_guess} v(xdut.half_a)={vrect_guess} v(xdut.half_b)={vrect_guess} v(xdut.sag)=0

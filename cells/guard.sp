@@ -7,8 +7,8 @@ XEN enable_n enable_h vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * bias, square law in VRECT, about 20 nA at 1.45 V
 * The bias and the reference branch stay on while disabled, so the guard answers within
-* about 0.6 us of its enable; switched with the enable, they took 2 to over 6 us to come up
-* at 20 nA, longer than a 2 us trial.
+* 1 us of its enable (guard bench); switched with the enable, they took 2 to over 6 us to
+* come up at 20 nA, longer than a 2 us trial.
 XBP bias vss vrect vrect sg13_hv_pmos w=0.3u l=200u             ; long channel sets the current without a resistor
 XBN bias bias vss vss sg13_hv_nmos w=1u l=4u
 
