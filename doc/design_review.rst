@@ -219,7 +219,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - major
      - Whole runs that stop 1 us after the frame's keep (12.5 us after the join at the latest) or once VOUT has fallen, eff of two 2 us runs in place of two 16 us ramps, start-up runs of 6 us, KLU for the cold-start decks.
      - CI wall time
-     - met: 53.6 minutes on 8 cores in a clean clone (commit 786d125, README's CPU table)
+     - open: 118 minutes on 8 cores in a clean clone (commit 4c9d549, README's CPU table), after 53.6 minutes on commit 786d125 on another machine; see the design notes, CI time
    * - R18
      - The overshoot pull-up and the slow main loop formed a limit cycle.
      - blocking
@@ -261,7 +261,7 @@ The first landed circuit was reviewed as netlists, with short decks of single bl
      - major
      - Shorter runs as in R17; the block rows (rejoin, ldo_step, ldo_start) run on short block benches.
      - CI wall time
-     - met: 53.6 minutes on 8 cores in a clean clone (commit 786d125, README's CPU table)
+     - open: 118 minutes on 8 cores in a clean clone (commit 4c9d549, README's CPU table), after 53.6 minutes on commit 786d125 on another machine; see the design notes, CI time
    * - R25
      - The drawn core could not pass LVS or extraction with its well stand-ins.
      - blocking
