@@ -111,7 +111,7 @@ The gm/ID tables come from scripts/gmid.py, which sweeps ngspice itself. pygmid 
 
 `signoff` is the project's sign-off tool. It runs the benches at the corners of the locked limits and judges every figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The cold-start decks share benches/lib/cold_start.sp. benches/startup.sp serves two benches, startup at -10 dBm into 10 uA and clamp at 0 and +3 dBm, for 6 us. benches/start_low.sp is the -12 dBm start into 2 uA, run until 1 us after the first frame's keep (45 us at the latest), and its row sens_cold has a configuration of its own, signoff/cold_start.toml, so that CI starts its single run, 55 minutes in the CI run of commit a2a155c, beside the macro's runs. CI runs it at tt, and `make start-low-corners` runs it at ss_cold and ff_hot. Every node starts at 0 V, and VREF and IBIAS stay absent until VOUT passes 1.0 V. The decks print the peaks of VOUT, VRECT and VLOGIC whether or not VOUT settles, the largest reverse voltage of any section diode and the largest voltage across any thin-oxide device. The brown-out deck takes the RF away for 4.5 us under 10 uA and prints the time for VOUT to return within 5 % of 1.2 V.
+The cold-start decks share benches/lib/cold_start.sp. benches/startup.sp serves two benches, startup at -10 dBm into 10 uA and clamp at 0 and +3 dBm, for 6 us. benches/start_low.sp is the -12 dBm start into 2 uA, run until 1 us after the first frame's keep (45 us at the latest), and its row sens_cold has a configuration of its own, signoff/cold_start.toml, so that CI starts its single run, 83 minutes in the CI run of commit 4c9d549, beside the macro's runs. CI runs it at tt, and `make start-low-corners` runs it at ss_cold and ff_hot. Every node starts at 0 V, and VREF and IBIAS stay absent until VOUT passes 1.0 V. The decks print the peaks of VOUT, VRECT and VLOGIC whether or not VOUT settles, the largest reverse voltage of any section diode and the largest voltage across any thin-oxide device. The brown-out deck takes the RF away for 4.5 us under 10 uA and prints the time for VOUT to return within 5 % of 1.2 V.
 
 The locked limits are `signoff/jamrect.limits.toml` and `signoff/rect_core.limits.toml`. `signoff/jamrect.toml` adds the benches and the project's own rows for the whole macro, `signoff/jamrect.cells.toml` lists the cells that it and `signoff/cold_start.toml` share, and `signoff/rect_core.toml` signs off the drawn core with DRC, LVS, extraction and its own row.
 
