@@ -18,7 +18,7 @@ XRN gate bias vss vss sg13_hv_nmos w=1u l=4u
 
 * sense switches: the halves reach the sense devices only while enabled, so the sense
 * branches draw nothing from the halves while disabled
-XSA sw_a enable_n half_a half_a sg13_hv_pmos w=1u l=0.45u       ; under 1 mV at the 0.2 uA of a tripped branch at 2.5 V
+XSA sw_a enable_n half_a half_a sg13_hv_pmos w=1u l=0.45u       ; 3.3x a 0.3 um switch, which dropped 3 mV at 2.5 V
 XSB sw_b enable_n half_b half_b sg13_hv_pmos w=1u l=0.45u
 XSAD sw_a enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u          ; holds the switched node at ground while disabled,
 XSBD sw_b enable_n vss vss sg13_hv_nmos w=0.3u l=0.45u          ; which the operating point needs at ss_cold
